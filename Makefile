@@ -1,0 +1,32 @@
+# surewake-logamp build
+
+IVERILOG ?= iverilog
+
+BUILD := build/rtl
+RTL := rtl/wake_sequencer.sv
+COSIM := $(BUILD)/wake_sequencer.vvp
+RESET_TB := $(BUILD)/seq_reset_tb.vvp
+
+.PHONY: all seq-reset clean
+
+all: $(COSIM)
+
+$(COSIM): $(RTL) rtl/wake_sequencer_cosim.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s wake_sequencer_cosim -o $@ $^
+
+# Build a shorter settle for the fast wake-up (make build/rtl/wake_sequencer_n11.vvp)
+$(BUILD)/wake_sequencer_n%.vvp: $(RTL) rtl/wake_sequencer_cosim.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s wake_sequencer_cosim \
+		-Pwake_sequencer_cosim.N_SETTLE=$* -o $@ $^
+
+$(RESET_TB): $(RTL) tests/rtl/seq_reset_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s seq_reset_tb -o $@ $^
+
+seq-reset:
+	scripts/seq_reset.sh
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,66 @@
+* loop: offset-loop gain, broken at the sense input
+
+.include ../cells/la_core.spice
+
+* Five stages and the offset loop wired as in la_core. The loop is broken where O5 enters the
+* transconductor: its input is a gate, so the returned voltage is the loop gain. The inductors
+* close the loop at DC, so the operating point is the settled one.
+
+* supplies, awake
+VDD vdd 0 {vdd}
+VSL sleep 0 0
+VSB sleepb 0 {vdd}
+VIS isolate 0 0
+VIB isolateb 0 {vdd}
+XBIAS vdd 0 sleep sleepb vdda vbn bias_ref
+
+* stage 1 gates at the stage output common mode, from the VCM replica of la_core
+XM1 vcm vcm vt 0 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=41 ps=41
+XM2 vt vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1 vdda vr 0 sky130_fd_pr__res_high_po W=0.35 L=417
+XR2 vr vcm 0 sky130_fd_pr__res_high_po W=0.35 L=233
+XR3 vr vcm 0 sky130_fd_pr__res_high_po W=0.35 L=233
+
+* chain as in la_core
+X1 vdda 0 vbn vcm vcm o1p o1n la_stage tail_w=14 pair_w=200 pair_l=4 load_l=58 cm_l=109
+X2 vdda 0 vbn o1p o1n o2p o2n la_stage cm_l=330
+X3 vdda 0 vbn o2p o2n o3p o3n la_stage
+X4 vdda 0 vbn o3p o3n o4p o4n la_stage
+X5 vdda 0 vbn o4p o4n o5p o5n la_stage
+X6 vdd vdda 0 vbn sp sn o2p o2n isolate isolateb offset_loop
+
+* next-stage loads on O1 to O4 are the rectifiers
+XL1 vdda 0 vbn vcm vcm ld1 rectifier
+XL2 vdda 0 vbn o1p o1n ld1 rectifier
+XL3 vdda 0 vbn o2p o2n ld1 rectifier
+XL4 vdda 0 vbn o3p o3n ld1 rectifier
+XL5 vdda 0 vbn o4p o4n ld1 rectifier
+RLD ld1 0 1meg
+
+* break: DC through the inductors, AC from the test source
+LBP o5p sp 1e9
+LBN o5n sn 1e9
+CBP sp tp 1
+CBN sn tn 1
+VTP tp 0 dc 0 ac 0.5
+VTN tn 0 dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+op
+let op_vbn_v = v(vbn)
+let op_cfp_v = v(x6.cfp)
+let op_cfn_v = v(x6.cfn)
+let op_o5_mv = 1000*(v(o5p)-v(o5n))
+print op_vbn_v op_cfp_v op_cfn_v op_o5_mv
+ac dec 20 0.1 100meg
+let loopgain = -(v(o5p)-v(o5n))/(v(sp)-v(sn))
+let mag = abs(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac fu_hz when mag=1 fall=1
+meas ac phase_at_fu find phase_deg at=fu_hz
+let pm_deg = 180 + phase_at_fu
+meas ac gain_1k5_db find vdb(loopgain) at=1500
+print pm_deg fu_hz gain_1k5_db
+.endc
+.end

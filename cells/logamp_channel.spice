@@ -1,0 +1,39 @@
+* surewake-logamp channel
+
+.include control_buffer.spice
+.include bias_ref.spice
+.include la_core.spice
+.include rectifier.spice
+.include envelope.spice
+.include track_hold.spice
+
+* Successive-detection log amplifier: rectifiers at the input of every stage and a degenerated one at
+* IN sum into the held envelope filter, whose output OUT tracks while HOLD is low.
+.subckt logamp_channel VDD VSS INP INN OUT SLEEP ISOLATE HOLD
+
+* complements and bias
+X1 VDD VSS SLEEP ISOLATE HOLD SLEEPB ISOLATEB HOLDB control_buffer
+X2 VDD VSS SLEEP SLEEPB VDDA VBN bias_ref
+
+* limiting chain with the offset loop
+X3 VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N la_core
+
+* rectifiers at the stage inputs
+X4 VDDA VSS VBN INP INN SUM rectifier
+X5 VDDA VSS VBN O1P O1N SUM rectifier
+X6 VDDA VSS VBN O2P O2N SUM rectifier
+X7 VDDA VSS VBN O3P O3N SUM rectifier
+X8 VDDA VSS VBN O4P O4N SUM rectifier
+* top-end rectifier at IN, about 10 dB of degeneration
+X9 VDDA VSS VBN INP INN SUM rectifier deg_l=2090 tail_l=2 out_l=13
+
+* envelope filter and output sample
+X10 VDD VSS SUM ENV ISOLATE ISOLATEB envelope
+X11 VDD VSS ENV OUT HOLD HOLDB track_hold
+
+* wire loads
+C1 SUM VSS 20f
+C2 VDDA VSS 50f
+C3 VBN VSS 20f
+C4 ENV VSS 10f
+.ends logamp_channel

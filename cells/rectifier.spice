@@ -1,0 +1,61 @@
+* full-wave current rectifier
+
+* Detector pair with two half tails and a source resistor between them, so the degeneration carries no
+* DC current. Each drain current is copied twice; each half-wave node takes one copy in and sinks the
+* other, and its diode keeps only the positive difference. The two halves add in a PMOS output mirror,
+* which sources abs(I+ - I-) into SUM.
+* deg_l sets the degeneration resistor (0.5 um is none worth counting). A degenerated detector runs
+* shorter tails (tail_l) with a res_high_po, and scales its output back down with a longer output device
+* (out_l), because the behavioural res_xhigh_po body stalls the transient at these swings.
+.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=20 out_l=2
+
+* detector pair, deep weak inversion at 8.5 nA a side
+XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1 S1 S2 VSS sky130_fd_pr__res_high_po W=0.35 L={deg_l}
+
+* half tails: four long devices in series, about 6 nA at L=20
+XT1 S1 VBN T1A VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2 T1A VBN T1B VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT3 T1B VBN T1C VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT4 T1C VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT5 S2 VBN T2A VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT6 T2A VBN T2B VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT7 T2B VBN T2C VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT8 T2C VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PMOS diodes and their copies, L=2 for matching at tens of nA
+XP1 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 D2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 HA D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 G1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP5 HB D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP6 G2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS sinks: I- out of HA, I+ out of HB
+XN1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 HA G2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 HB G1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half-wave diodes and their copies into the output mirror
+XN5 HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN6 HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN7 Q HA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN8 Q HB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output mirror into SUM, out_l scales it in weak inversion
+XP7 Q Q VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP8 IOUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L={out_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+C1 D1 VSS 2f
+C2 D2 VSS 2f
+C3 HA VSS 2f
+C4 HB VSS 2f
+C5 G1 VSS 2f
+C6 G2 VSS 2f
+C7 Q VSS 2f
+C8 S1 VSS 2f
+C9 S2 VSS 2f
+.ends rectifier
