@@ -6,10 +6,11 @@ BUILD := build/rtl
 RTL := rtl/wake_sequencer.sv
 COSIM := $(BUILD)/wake_sequencer.vvp
 RESET_TB := $(BUILD)/seq_reset_tb.vvp
+BENCH_TB := $(BUILD)/seq_bench_tb.vvp
 
-.PHONY: all seq-reset clean
+.PHONY: all seq-reset seq-bench flow clean
 
-all: $(COSIM)
+all: $(COSIM) $(RESET_TB) $(BENCH_TB)
 
 $(COSIM): $(RTL) rtl/wake_sequencer_cosim.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s wake_sequencer_cosim -o $@ $^
@@ -24,6 +25,16 @@ $(RESET_TB): $(RTL) tests/rtl/seq_reset_tb.sv | $(BUILD)
 
 seq-reset:
 	scripts/seq_reset.sh
+
+$(BENCH_TB): $(RTL) tests/rtl/channel_model.sv tests/rtl/seq_bench_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s seq_bench_tb -o $@ $^
+
+seq-bench:
+	scripts/seq_bench.sh
+
+# The stock OpenROAD flow on the sequencer (work in build/flow/, config in flow/)
+flow:
+	scripts/flow.sh
 
 $(BUILD):
 	mkdir -p $@

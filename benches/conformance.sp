@@ -51,12 +51,12 @@ while k < 12
   let k = k + 1
 end
 * ripple at ENV over the last period of the 1, 10 and 100 mV tones
-meas tran ripple_1mv_mv pp v(xdut.env) from={4*9/1500-1/1500} to={4*9/1500}
-meas tran ripple_10mv_mv pp v(xdut.env) from={8*9/1500-1/1500} to={8*9/1500}
-meas tran ripple_100mv_mv pp v(xdut.env) from={12*9/1500-1/1500} to={12*9/1500}
-let ripple_1mv_mv = ripple_1mv_mv*1000
-let ripple_10mv_mv = ripple_10mv_mv*1000
-let ripple_100mv_mv = ripple_100mv_mv*1000
+meas tran ripple_1mv pp v(xdut.env) from={4*9/1500-1/1500} to={4*9/1500}
+meas tran ripple_10mv pp v(xdut.env) from={8*9/1500-1/1500} to={8*9/1500}
+meas tran ripple_100mv pp v(xdut.env) from={12*9/1500-1/1500} to={12*9/1500}
+let ripple_1mv_mv = ripple_1mv*1000
+let ripple_10mv_mv = ripple_10mv*1000
+let ripple_100mv_mv = ripple_100mv*1000
 let settle_mv = settle*1000
 print ripple_1mv_mv ripple_10mv_mv ripple_100mv_mv settle_mv
 .endc

@@ -17,17 +17,19 @@ CLOAD out 0 1p
 .save i(vdd) v(out) v(xdut.vdda)
 .tran 1u 1.5m 0 2u
 
-* Take the awake mean over whole carrier periods before sleep, and the sleep mean once VDDA has
-* collapsed, because the gated rail's charge drains through the headers for a few hundred us.
-.meas tran active_a avg i(vdd) from=33.33u to=300u
-.meas tran sleep_a avg i(vdd) from=1.0m to=1.5m
-.meas tran vdda_asleep_v find v(xdut.vdda) at=1.5m
-
 .control
 set num_threads=1
 run
-let active_ua = -1e6*active_a
-let sleep_na = -1e9*sleep_a
-print active_ua sleep_na vdda_asleep_v
+
+* Take the awake mean over whole carrier periods before sleep, and the sleep mean once VDDA has
+* collapsed, because the gated rail's charge drains through the headers for a few hundred us.
+meas tran active_mean avg i(vdd) from=33.33u to=300u
+meas tran sleep_mean avg i(vdd) from=1.0m to=1.5m
+meas tran vdda_asleep_v find v(xdut.vdda) at=1.5m
+
+* report magnitudes drawn from VDD
+let active_ua = -1e6*active_mean
+let sleep_na = -1e9*sleep_mean
+print active_ua sleep_na
 .endc
 .end

@@ -24,15 +24,15 @@ XRSUM4 RSUM3 FOOT VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
 * Vgs is the full supply, so L=0.5 costs nothing against 10 Mohm
 XFOOT FOOT ISOLATEB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* R_E2, 10 Mohm from E1
-* as XRSUM1
-XRE21 E1 RE21 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+* R_E2, 40 Mohm from E1
+* four times R_SUM with a quarter of C_E1, so ENV barely loads E1 and the two poles sit near 180 and 490 Hz
+XRE21 E1 RE21 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1360
 * R_E2 unit
-XRE22 RE21 RE22 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRE22 RE21 RE22 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1360
 * R_E2 unit
-XRE23 RE22 RE23 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRE23 RE22 RE23 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1360
 * R_E2 unit
-XRE24 RE23 E2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRE24 RE23 E2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1360
 
 * S2
 * W=2: adds at most 0.6 Mohm to R_E2; E2 follows E1 in sleep, so little voltage is across it
@@ -100,8 +100,8 @@ XCE1_28 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * unit of C_E1
 XCE1_29 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* C_E2, 29 units of 1.82 pF
-* 30 um square, the largest unit the kit draws
+* C_E2, 7 units of 1.82 pF
+* same unit as C_E1
 XCE2_1 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * unit of C_E2
 XCE2_2 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -115,50 +115,6 @@ XCE2_5 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCE2_6 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * unit of C_E2
 XCE2_7 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_8 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_9 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_10 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_11 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_12 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_13 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_14 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_15 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_16 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_17 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_18 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_19 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_20 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_21 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_22 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_23 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_24 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_25 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_26 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_27 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_28 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* unit of C_E2
-XCE2_29 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * wire load
 C1 MID VSS 2f

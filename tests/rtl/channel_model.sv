@@ -49,6 +49,7 @@ module channel_model #(
   // Wake latency
   int rise_edge = -1;
   realtime rise_time = 0;
+  realtime pin_rise_time = 0;
   bit wake_clean = 1'b0;
   int latency_min = 0, latency_max = 0;
   realtime wake_time_min = 0, wake_time_max = 0;
@@ -133,6 +134,7 @@ module channel_model #(
       // Start a wake latency count at the first high sample
       if (enable && !samples[0]) begin
         rise_edge <= edges + 1;
+        rise_time <= pin_rise_time;
         wake_clean <= 1'b1;
       end else if (!enable) begin
         wake_clean <= 1'b0;
@@ -143,7 +145,7 @@ module channel_model #(
   always @(enable) begin
     pin_changes++;
     if (enable) begin
-      rise_time = $realtime;
+      pin_rise_time = $realtime;
       if (rst_n && {sleep, isolate, hold} == 3'b001) rises_in_hold++;
       else if (rst_n && {sleep, isolate, hold} == 3'b011 && (phase == HOLD || phase == ISOLATE))
         rises_in_isolate++;
@@ -224,7 +226,11 @@ module channel_model #(
 
     // Check the wake latency when enable rose on an asleep channel and stayed high
     if (rst_n && rise_edge >= 0 && edges == rise_edge + 1 && phase != ASLEEP) wake_clean = 1'b0;
-    if (rst_n && !reset_seen && previous == SETTLE && phase == RUN && wake_clean) begin
+    // A wake is clean only once the channel was seen asleep at the edge after the first high
+    // sample; a settle that ends sooner belongs to an earlier rise (a low sample still in the
+    // synchroniser), and is left to the clock-by-clock check above.
+    if (rst_n && !reset_seen && previous == SETTLE && phase == RUN && wake_clean &&
+        edges >= rise_edge + 2) begin
       int latency;
       realtime wake_time;
       latency = edges - rise_edge;

@@ -72,6 +72,12 @@ module sequencer_case #(
     enable = value;
   endtask
 
+  // Change enable within the current clock; call at a falling edge (after wait_code)
+  task automatic set_enable_here(input logic value);
+    #(draw(1, Period / 2 - 1));
+    enable = value;
+  endtask
+
   task automatic wait_code(input logic [2:0] code);
     int clocks = 0;
     do begin
@@ -84,14 +90,19 @@ module sequencer_case #(
   endtask
 
   // Park the channel asleep or running with enable steady
+  // The outputs can already show the wanted code while an earlier enable level is still in
+  // the two-flop synchroniser (say after a reset released with enable low), so let the new
+  // level through the synchroniser and one state update before looking for the code.
   task automatic go_asleep();
     set_enable(1'b0);
+    wait_clocks(3);
     wait_code(AsleepCode);
     wait_clocks(3);
   endtask
 
   task automatic go_running();
     set_enable(1'b1);
+    wait_clocks(3);
     wait_code(RunCode);
     wait_clocks(3);
   endtask
@@ -108,8 +119,11 @@ module sequencer_case #(
     enable = ~enable;
   endtask
 
-  task automatic pulse_reset(input int clocks, input logic level);
-    next_offset();
+  task automatic pulse_reset(input int clocks, input logic level, input bit here = 1'b0);
+    // here: assert reset within the current clock (call at a falling edge, after wait_code),
+    // so that it lands in a phase that lasts one clock
+    if (here) #(draw(1, Period / 2 - 1));
+    else next_offset();
     rst_n = 1'b0;
     wait_clocks(clocks);
     next_offset();
@@ -158,13 +172,13 @@ module sequencer_case #(
     go_running();
     set_enable(1'b0);
     wait_code(HoldCode);
-    set_enable(1'b1);
+    set_enable_here(1'b1);
     wait_code(RunCode);
     go_running();
     set_enable(1'b0);
     wait_code(HoldCode);
     wait_code(IsolateCode);
-    set_enable(1'b1);
+    set_enable_here(1'b1);
     wait_code(RunCode);
 
     // Glitch enable in run, asleep and settle
@@ -192,12 +206,12 @@ module sequencer_case #(
       go_running();
       set_enable(1'b0);
       wait_code(HoldCode);
-      pulse_reset(draw(1, 3), 1'(release_level));
+      pulse_reset(draw(1, 3), 1'(release_level), 1'b1);
       go_running();
       set_enable(1'b0);
       wait_code(HoldCode);
       wait_code(IsolateCode);
-      pulse_reset(draw(1, 3), 1'(release_level));
+      pulse_reset(draw(1, 3), 1'(release_level), 1'b1);
       go_asleep();
       pulse_reset(draw(1, 3), 1'(release_level));
       go_asleep();
@@ -244,6 +258,15 @@ module seq_bench_tb;
       .N_SETTLE(11),
       .SEED(11)
   ) settle11 ();
+
+  // Stop with no count if the stimulus never finishes (a normal run ends near 0.23 s)
+  localparam realtime Watchdog = 2.0e9;
+
+  initial begin
+    #(Watchdog);
+    $display("seq_bench: ERROR stimulus still running after %0.1f ms of simulated time", Watchdog / 1.0e6);
+    $fatal(1, "seq_bench: watchdog");
+  end
 
   initial begin
     $display("seq_bench: N_SETTLE 16 and 11, 1 MHz clock");

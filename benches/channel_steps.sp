@@ -1,0 +1,71 @@
+* channel_steps: three duty-cycled channels at 1, 10 and 100 mV
+
+.include ../cells/logamp_channel.spice
+.include $ROOT/benches/sequencer.inc
+
+* supplies
+VDD vdd 0 {vdd}
+
+* enable high 4.4 ms from the operating point, then 400 us of every 1 ms frame for six frames
+VEN enable 0 PWL(0 {vdd} 4.4m {vdd} 4.40001m 0 5m 0 5.00001m {vdd}
++ 5.4m {vdd} 5.40001m 0 6m 0 6.00001m {vdd} 6.4m {vdd} 6.40001m 0 7m 0 7.00001m {vdd}
++ 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd} 8.4m {vdd} 8.40001m 0 9m 0 9.00001m {vdd}
++ 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd} 10.4m {vdd} 10.40001m 0) r=0
+VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
+XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
+
+* sensors: steady tones behind 1 nF
+BSRC1 src1 inn1 V = 1m*sin(2*pi*1500*time)
+CSRC1 src1 inp1 1n
+XCH1 vdd 0 inp1 inn1 out1 sleep isolate hold logamp_channel
+CL1 out1 0 1p
+BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*time)
+CSRC2 src2 inp2 1n
+XCH2 vdd 0 inp2 inn2 out2 sleep isolate hold logamp_channel
+CL2 out2 0 1p
+BSRC3 src3 inn3 V = 100m*sin(2*pi*1500*time)
+CSRC3 src3 inp3 1n
+XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
+CL3 out3 0 1p
+
+.save v(out1) v(out2) v(out3) v(hold) v(xch2.vbn) v(xch2.env) v(xch2.x3.x6.cfp) v(xch2.x3.x6.cfn)
+.tran 2u 10.95m 0 2u
+
+.control
+set num_threads=1
+run
+let points = length(time)
+print points
+
+* print the state at t = 0, which must be the awake operating point
+meas tran vbn_t0_v find v(xch2.vbn) at=0
+meas tran cfp_t0_v find v(xch2.x3.x6.cfp) at=0
+meas tran cfn_t0_v find v(xch2.x3.x6.cfn) at=0
+meas tran env_t0_v find v(xch2.env) at=0
+
+* write the last two held samples of every channel, taken late in each sleep
+meas tran a1 find v(out1) at=9.9m
+meas tran a2 find v(out2) at=9.9m
+meas tran a3 find v(out3) at=9.9m
+meas tran b1 find v(out1) at=10.9m
+meas tran b2 find v(out2) at=10.9m
+meas tran b3 find v(out3) at=10.9m
+meas tran hold_a find v(hold) at=9.9m
+meas tran hold_b find v(hold) at=10.9m
+if hold_a < {vdd/2}
+  echo "channel_steps: hold is low at 9.9 ms"
+  quit 1
+end
+if hold_b < {vdd/2}
+  echo "channel_steps: hold is low at 10.9 ms"
+  quit 1
+end
+echo "# amplitude_mV  held OUT_V" > held.txt
+echo 1 $&a1 >> held.txt
+echo 10 $&a2 >> held.txt
+echo 100 $&a3 >> held.txt
+echo 1 $&b1 >> held.txt
+echo 10 $&b2 >> held.txt
+echo 100 $&b3 >> held.txt
+.endc
+.end

@@ -1,0 +1,126 @@
+* wake: output 40 us after enable, after duty-cycled frames at 10 mV
+
+.include ../cells/logamp_channel.spice
+.include $ROOT/benches/sequencer.inc
+
+* supplies
+VDD vdd 0 {vdd}
+VZERO zero 0 0
+
+* enable high 5.4 ms to settle, then 400 us of every 1 ms frame; judged at the sixth wake, 11 ms
+VEN enable 0 PWL(0 {vdd} 5.4m {vdd} 5.40001m 0 6m 0 6.00001m {vdd}
++ 6.4m {vdd} 6.40001m 0 7m 0 7.00001m {vdd} 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd}
++ 8.4m {vdd} 8.40001m 0 9m 0 9.00001m {vdd} 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd}
++ 10.4m {vdd} 10.40001m 0 11m 0 11.00001m {vdd}) r=0
+VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
+XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
+
+* sensors: 10 mV tones, carrier phase stepped a quarter ripple period a channel
+BSRC1 src1 inn1 V = 10m*sin(2*pi*1500*time)
+CSRC1 src1 inp1 1n
+XCH1 vdd 0 inp1 inn1 out1 sleep isolate hold logamp_channel
+CL1 out1 0 1p
+BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*time + pi/4)
+CSRC2 src2 inp2 1n
+XCH2 vdd 0 inp2 inn2 out2 sleep isolate hold logamp_channel
+CL2 out2 0 1p
+BSRC3 src3 inn3 V = 10m*sin(2*pi*1500*time + pi/2)
+CSRC3 src3 inp3 1n
+XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
+CL3 out3 0 1p
+BSRC4 src4 inn4 V = 10m*sin(2*pi*1500*time + 3*pi/4)
+CSRC4 src4 inp4 1n
+XCH4 vdd 0 inp4 inn4 out4 sleep isolate hold logamp_channel
+CL4 out4 0 1p
+
+* always-on twins at 10 mV and 1 dB lower
+BSRC5 src5 inn5 V = 10m*sin(2*pi*1500*time)
+CSRC5 src5 inp5 1n
+XCH5 vdd 0 inp5 inn5 out5 zero zero zero logamp_channel
+CL5 out5 0 1p
+BSRC6 src6 inn6 V = 8.913m*sin(2*pi*1500*time)
+CSRC6 src6 inp6 1n
+XCH6 vdd 0 inp6 inn6 out6 zero zero zero logamp_channel
+CL6 out6 0 1p
+
+.save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(hold) v(enable)
+.tran 2u 11.1m 0 2u
+
+.control
+set num_threads=1
+run
+let points = length(time)
+print points
+
+* take the steady value and the slope from the twins, over three carrier periods before the last wake
+meas tran steady avg v(out5) from=9.04m to=11.04m
+meas tran lower avg v(out6) from=9.04m to=11.04m
+let scale = (steady - lower)/(20*log10(10/8.913))
+let slope_mv_per_db = 1000*scale
+
+* find when hold falls after the last enable
+meas tran track_at when v(hold)={vdd/2} fall=last
+let track_us = 1e6*(track_at - 11m)
+meas tran hold_judged find v(hold) at=11.04m
+
+* judge OUT 40 us after the first and the last wake, worst of the four phases
+meas tran first1 find v(out1) at=6.04m
+meas tran first2 find v(out2) at=6.04m
+meas tran first3 find v(out3) at=6.04m
+meas tran first4 find v(out4) at=6.04m
+meas tran last1 find v(out1) at=11.04m
+meas tran last2 find v(out2) at=11.04m
+meas tran last3 find v(out3) at=11.04m
+meas tran last4 find v(out4) at=11.04m
+let first = vector(4)
+let first[0] = first1
+let first[1] = first2
+let first[2] = first3
+let first[3] = first4
+let last = vector(4)
+let last[0] = last1
+let last[1] = last2
+let last[2] = last3
+let last[3] = last4
+let err_first_db = vecmax(abs(first - steady))/scale
+let err_db = vecmax(abs(last - steady))/scale
+
+* A held sample cannot pass: fail the row if hold is still high at 40 us.
+if hold_judged > {vdd/2}
+  echo "wake: hold is still high 40 us after enable"
+  let err_db = 99
+end
+
+* find the last time after the last wake at which any phase is 0.5 dB or more off, or hold is high
+let tm = time
+let n = length(tm)
+let settle_at = 11m
+let j = n - 1
+while tm[j] > 11m
+  let bad = 0
+  if v(hold)[j] > {vdd/2}
+    let bad = 1
+  end
+  if abs(v(out1)[j] - steady) >= 0.5*scale
+    let bad = 1
+  end
+  if abs(v(out2)[j] - steady) >= 0.5*scale
+    let bad = 1
+  end
+  if abs(v(out3)[j] - steady) >= 0.5*scale
+    let bad = 1
+  end
+  if abs(v(out4)[j] - steady) >= 0.5*scale
+    let bad = 1
+  end
+  if bad > 0
+    if tm[j] > settle_at
+      let settle_at = tm[j]
+    end
+  end
+  let j = j - 1
+end
+let settle_us = 1e6*(settle_at - 11m)
+print err_db err_first_db settle_us slope_mv_per_db track_us
+.endc
+.end
