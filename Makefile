@@ -8,7 +8,7 @@ COSIM := $(BUILD)/wake_sequencer.vvp
 RESET_TB := $(BUILD)/seq_reset_tb.vvp
 BENCH_TB := $(BUILD)/seq_bench_tb.vvp
 
-.PHONY: all seq-reset seq-bench flow clean
+.PHONY: all test main phases seq-reset seq-bench flow clean
 
 all: $(COSIM) $(RESET_TB) $(BENCH_TB)
 
@@ -35,6 +35,16 @@ seq-bench:
 # The stock OpenROAD flow on the sequencer (work in build/flow/, config in flow/)
 flow:
 	scripts/flow.sh
+
+# Run the script tests and the whole sign-off; only a last line of SIGNOFF PASS is signed off
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/logamp.toml
+
+# Run the channel under the 200 Hz AM stimulus at typical and plot OUT against the input envelope
+main: all
+	signoff sim signoff/logamp.toml channel_am --corner tt --out build/main
+	python3 scripts/envfit.py --am-phase -90 --plot doc/channel_am.png build/main/spec/channel_am/tt/am.txt
 
 $(BUILD):
 	mkdir -p $@

@@ -14,7 +14,7 @@ VEN enable 0 PWL(0 {vdd} 0.4m {vdd} 0.40001m 0 1m 0 1.00001m {vdd}
 + 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd} 8.4m {vdd} 8.40001m 0 9m 0 9.00001m {vdd}
 + 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd} 10.4m {vdd} 10.40001m 0 11m 0 11.00001m {vdd}
 + 11.4m {vdd} 11.40001m 0 12m 0 12.00001m {vdd} 12.4m {vdd} 12.40001m 0 13m 0 13.00001m {vdd}
-+ 13.4m {vdd} 13.40001m 0) r=0
++ 13.4m {vdd} 13.40001m 0)
 VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
@@ -25,7 +25,8 @@ XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
 .save v(out) v(isolate) v(hold) v(xdut.vbn) v(xdut.env) v(xdut.x3.x6.cfp) v(xdut.x3.x6.cfn)
-.tran 2u 14.1m 0 2u
+* keep every step under the sequencer output delay
+.tran 2u 14.1m 0 0.8u
 
 .control
 set num_threads=1

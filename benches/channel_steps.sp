@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VEN enable 0 PWL(0 {vdd} 4.4m {vdd} 4.40001m 0 5m 0 5.00001m {vdd}
 + 5.4m {vdd} 5.40001m 0 6m 0 6.00001m {vdd} 6.4m {vdd} 6.40001m 0 7m 0 7.00001m {vdd}
 + 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd} 8.4m {vdd} 8.40001m 0 9m 0 9.00001m {vdd}
-+ 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd} 10.4m {vdd} 10.40001m 0) r=0
++ 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd} 10.4m {vdd} 10.40001m 0)
 VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
@@ -28,14 +28,16 @@ CSRC3 src3 inp3 1n
 XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
 CL3 out3 0 1p
 
-.save v(out1) v(out2) v(out3) v(hold) v(xch2.vbn) v(xch2.env) v(xch2.x3.x6.cfp) v(xch2.x3.x6.cfn)
-.tran 2u 10.95m 0 2u
+.save v(vdd) v(out1) v(out2) v(out3) v(hold) v(xch2.vbn) v(xch2.env) v(xch2.x3.x6.cfp) v(xch2.x3.x6.cfn)
+* keep every step under the sequencer output delay
+.tran 2u 10.95m 0 0.8u
 
 .control
 set num_threads=1
 run
 let points = length(time)
 print points
+let vmid = 0.5*v(vdd)[0]
 
 * print the state at t = 0, which must be the awake operating point
 meas tran vbn_t0_v find v(xch2.vbn) at=0
@@ -52,11 +54,11 @@ meas tran b2 find v(out2) at=10.9m
 meas tran b3 find v(out3) at=10.9m
 meas tran hold_a find v(hold) at=9.9m
 meas tran hold_b find v(hold) at=10.9m
-if hold_a < {vdd/2}
+if hold_a < vmid
   echo "channel_steps: hold is low at 9.9 ms"
   quit 1
 end
-if hold_b < {vdd/2}
+if hold_b < vmid
   echo "channel_steps: hold is low at 10.9 ms"
   quit 1
 end

@@ -4,7 +4,7 @@
 * Place wake_drive once a deck and run one transient a process. libvvp holds a single
 * simulation, so a second instance crashes ngspice and a second tran leaves the outputs low
 * without an error.
-* Drive ENABLE from a PWL with r=0. ngspice 45 misses the rising edge of a 1 ms PULSE at
+* Drive ENABLE from a PWL that lists every edge. ngspice 45 misses the rising edge of a 1 ms PULSE at
 * 2.05 ms when the time step is long, and the wake-up then starts up to 10 us late.
 .subckt wake_drive VDDD VSS ENABLE RSTN SLEEP ISOLATE HOLD
 
@@ -20,11 +20,15 @@ aclock VDDD clk_d wake_clock
 + init_phase=0 rise_delay=1n fall_delay=1n
 
 * Run the sequencer RTL
+* Delay the outputs 0.9 us, longer than the benches' 0.8 us largest time step. d_cosim
+* otherwise cuts back a time step to show an output that VVP produced inside it, and
+* ngspice can then land before VVP's time ("time reversal" error). The sequence reaches
+* the channel 0.9 us after each clock edge, which only makes wake-up later.
 * d_cosim maps the first pin of a list to the most significant bit, so each list reads as
 * the wrapper's concatenation ({enable, rst_n, clk} in, {hold, isolate, sleep} out).
 asequencer [enable_d rstn_d clk_d] [hold_d isolate_d sleep_d] wake_rtl
 .model wake_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
-+ delay=1n
++ delay=900n
 
 * Convert to analog
 aout [sleep_d isolate_d hold_d] [sleep_a isolate_a hold_a] wake_out

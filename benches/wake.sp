@@ -11,7 +11,7 @@ VZERO zero 0 0
 VEN enable 0 PWL(0 {vdd} 5.4m {vdd} 5.40001m 0 6m 0 6.00001m {vdd}
 + 6.4m {vdd} 6.40001m 0 7m 0 7.00001m {vdd} 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd}
 + 8.4m {vdd} 8.40001m 0 9m 0 9.00001m {vdd} 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd}
-+ 10.4m {vdd} 10.40001m 0 11m 0 11.00001m {vdd}) r=0
++ 10.4m {vdd} 10.40001m 0 11m 0 11.00001m {vdd})
 VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
@@ -43,14 +43,16 @@ CSRC6 src6 inp6 1n
 XCH6 vdd 0 inp6 inn6 out6 zero zero zero logamp_channel
 CL6 out6 0 1p
 
-.save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(hold) v(enable)
-.tran 2u 11.1m 0 2u
+.save v(vdd) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(hold) v(enable)
+* keep every step under the sequencer output delay
+.tran 2u 11.1m 0 0.8u
 
 .control
 set num_threads=1
 run
 let points = length(time)
 print points
+let vmid = 0.5*v(vdd)[0]
 
 * take the steady value and the slope from the twins, over three carrier periods before the last wake
 meas tran steady avg v(out5) from=9.04m to=11.04m
@@ -59,7 +61,7 @@ let scale = (steady - lower)/(20*log10(10/8.913))
 let slope_mv_per_db = 1000*scale
 
 * find when hold falls after the last enable
-meas tran track_at when v(hold)={vdd/2} fall=last
+meas tran track_at when v(hold)=$&vmid fall=last
 let track_us = 1e6*(track_at - 11m)
 meas tran hold_judged find v(hold) at=11.04m
 
@@ -86,7 +88,7 @@ let err_first_db = vecmax(abs(first - steady))/scale
 let err_db = vecmax(abs(last - steady))/scale
 
 * A held sample cannot pass: fail the row if hold is still high at 40 us.
-if hold_judged > {vdd/2}
+if hold_judged > vmid
   echo "wake: hold is still high 40 us after enable"
   let err_db = 99
 end
@@ -98,7 +100,7 @@ let settle_at = 11m
 let j = n - 1
 while tm[j] > 11m
   let bad = 0
-  if v(hold)[j] > {vdd/2}
+  if v(hold)[j] > vmid
     let bad = 1
   end
   if abs(v(out1)[j] - steady) >= 0.5*scale

@@ -9,21 +9,22 @@
 XM1 DA SENSEP ST VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 DB SENSEN ST VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sense tail: four long devices in series, about 6 nA
-XM3 ST VBN STA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM4 STA VBN STB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM5 STB VBN STC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6 STC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L=18, because the ss models of W=0.42 devices longer than that have a negative Pclm and stop ngspice
+XM3 ST VBN STA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4 STA VBN STB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5 STB VBN STC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6 STC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS diodes, W/L = 5
 XM7 DA DA VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM8 DB DB VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * copies through three long devices in series, which set the integrator's transconductance near 0.1 nS
-XM9 X DA XA1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM26 XA1 DA XA2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM27 XA2 DA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 NB DB NB1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM28 NB1 DB NB2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM29 NB2 DB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM9 X DA XA1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM26 XA1 DA XA2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM27 XA2 DA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 NB DB NB1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM28 NB1 DB NB2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM29 NB2 DB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NMOS mirror for the second copy
 XM11 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM12 X NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -7,14 +7,15 @@
 * deg_l sets the degeneration resistor (0.5 um is none worth counting). A degenerated detector runs
 * shorter tails (tail_l) with a res_high_po, and scales its output back down with a longer output device
 * (out_l), because the behavioural res_xhigh_po body stalls the transient at these swings.
-.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=20 out_l=2
+.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=18 out_l=2
 
 * detector pair, deep weak inversion at 8.5 nA a side
 XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR1 S1 S2 VSS sky130_fd_pr__res_high_po W=0.35 L={deg_l}
 
-* half tails: four long devices in series, about 6 nA at L=20
+* half tails: four long devices in series, about 6 nA at L=18
+* L above 18 at W=0.42 has a negative Pclm in the ss models, which stops ngspice
 XT1 S1 VBN T1A VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT2 T1A VBN T1B VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT3 T1B VBN T1C VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan for the channel was reviewed before any design work began. The reviewers had
+only the specification and the architecture. They worked concrete cases through the plan
+by hand and reported only faults that they could show with a failing case. The plan was
+fixed for every finding, and no limit was eased. A later review of the plan gave three
+more cases (S1 to S3), and one of them is still open. The figures quoted below come from
+the bench named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A single 400 Hz envelope pole leaves about 45 mV peak to peak of 3 kHz ripple on
+       ENV with a 10 mV tone. ENV freezes at an arbitrary ripple phase in sleep, so OUT
+       40 us after enable can be up to 1.8 dB from its steady value.
+     - Serious
+     - Two held poles near 180 and 490 Hz. R_SUM is 10 MΩ with C_E1 at 52.7 pF, and
+       R_E2 is 40 MΩ with C_E2 at 12.7 pF.
+     - The conformance bench prints ENV peak to peak at 1, 10 and 100 mV
+       (ripple_1mv_mv, ripple_10mv_mv, ripple_100mv_mv) and the error at every tone.
+       At typical the ripple is about 2.1 mV, which is 0.17 dB at 12.7 mV/dB. The wake
+       bench drives four channels from one sequencer with carrier phases of 0, 45, 90
+       and 135 degrees, which steps the ripple over four quarter periods, and reports
+       the worst (wake.err_db).
+   * - R2
+     - Widening rectifier 1 by 10 dB puts its knee near 212 mV and leaves a 20 dB gap
+       above the knee of rectifier 2. The fit then misses by about 2.5 dB at 100 mV at
+       every corner, and without the widening the top end runs out by 1.0 to 1.5 dB.
+     - Serious
+     - Rectifier 1 is built like the others. A sixth rectifier with about 10 dB of
+       source degeneration is placed at IN (X9 in ``cells/logamp_channel.spice``,
+       ``deg_l=2090``).
+     - Row conformance at all three corners, with the error at every tone reported by
+       ``scripts/logfit.py``.
+   * - R3
+     - d_cosim holds its outputs at zero through the DC operating point. With
+       active-high enables, every bench with the sequencer would start with the headers
+       off and C_F floating, and a loop near 30 Hz cannot settle in the frames that
+       follow.
+     - Serious
+     - SLEEP, ISOLATE and HOLD are active high, so all zero is the awake, settled
+       channel and is the operating point of every bench.
+     - channel_steps and channel_am print VBN, both C_F plates and ENV at t = 0
+       (vbn_t0_v, cfp_t0_v, cfn_t0_v, env_t0_v). You compare them with the loop bench's
+       op_vbn_v, op_cfp_v and op_cfn_v by reading the output of both benches, because
+       no row gates this. At typical they agree within 1 mV (the loop bench gives 0.6275,
+       1.1354 and 1.1386 V).
+   * - R4
+     - The filter integrates only about 382 us a frame, 1.15 periods of the ripple, so
+       the held sample carries an offset set by the carrier phase against the frame.
+       A second pole cannot remove it, because the first held node integrates the raw
+       ripple.
+     - Serious
+     - No filter removes the offset (the architecture, section Operation).
+       main_corners judges the held samples against a three-point fit, so the common
+       offset goes into D. ``scripts/envfit.py`` drives a duty-cycled two-pole model
+       with the static law of the instantaneous input.
+     - channel_steps and channel_am at typical. The same benches with the carrier phase
+       stepped over a ripple period run outside CI (``make phases``) and have not been
+       run yet.
+   * - M1
+     - The loop is connected about 381 us a frame and removes only 1 to 7 % of a C_F
+       error each frame. A droop added in every sleep therefore builds up to 13 to 83
+       times its size.
+     - Minor
+     - C_F droop is budgeted at 0.15 mV per sleep (the architecture, section Budgets).
+     - The hold bench prints cf_droop_mv, judged by the project row cf_droop with 3
+       mismatch samples at every corner. The 50-frame run at ff_hot is not built yet and
+       is listed as pending.
+   * - M2
+     - At ss_cold the resistors and MIM run 15 % and 11.5 % high. A wait of 5 nominal
+       time constants is then only 3.9 real ones and leaves about 1 dB at 100 mV.
+     - Minor
+     - Tones are stepped upward and each lasts 9 carrier periods (6 ms). The bench
+       prints settle_mv, the largest change between the last two period means of any
+       tone.
+     - Conformance at ss_cold.
+   * - M3
+     - The auxiliary pair's current flows in stage 2's loads and drops O2 by 0.15 to
+       0.3 V, which leaves stage 3's tail with 0.2 V at ss_cold.
+     - Minor
+     - Stage 2 has its own R_CM (X2 in ``cells/la_core.spice``, ``cm_l=330``).
+     - The operating-point listing at ss_cold is not built yet and is listed as
+       pending.
+   * - M4
+     - S_ENV has the whole ENV voltage across it in sleep, and its leakage drains the
+       envelope.
+     - Minor
+     - The envelope switches are stacked.
+     - The hold bench prints env_droop_mv and e1_droop_mv. At ff_hot they are 0.04 and
+       0.05 mV.
+   * - M5
+     - A hold-switch PMOS with its well on the gated rail forward-biases once VDDA
+       floats in sleep, and drains INP, INN and C_F.
+     - Minor
+     - Every hold-switch PMOS has its well on VDD.
+     - The hold bench prints vdda_end and cf_droop_mv. At ff_hot VDDA is 0.54 V asleep
+       and C_F changes by 0.005 mV.
+   * - M6
+     - The synchroniser and 16 settle clocks put track at about 19 us, beyond the 15 us
+       stretch.
+     - Minor
+     - N_SETTLE is a parameter of the sequencer, and the Makefile builds an 11-clock
+       variant.
+     - fast_wake is a stretch row printed by the wake bench (wake.settle_us).
+   * - M7
+     - A real-edged 1 MHz clock adds about 30 time points a microsecond to every
+       sequencer bench.
+     - Minor
+     - The clock is an XSPICE d_osc that feeds only the d_cosim sequencer.
+     - wake, channel_steps and channel_am print their time points (points).
+   * - S1
+     - Duty-cycled, the envelope filter passes the 200 Hz modulation with a held-sample
+       gain of only about 0.23 in the plan's numbers. An envelope fit made to the same
+       run absorbs the loss and hides it.
+     - Serious
+     - Open. Raising the poles to pass 200 Hz breaks the ripple limit of R1, because
+       the filter integrates only about 382 us a frame.
+     - The project row am_gain_200hz (channel_am.gain_200hz from
+       ``scripts/envfit.py``, at least 0.7) measures it and is listed as pending.
+   * - S2
+     - Judging wake after one sleep from an always-on state misses the droop and
+       frozen ripple that build up over many frames.
+     - Serious
+     - The wake bench keeps enable high for 5.4 ms, runs six duty-cycled frames and
+       judges OUT 40 us after the sixth wake.
+     - Row wake at every corner. The bench also prints err_first_db for the first wake.
+   * - S3
+     - With matched devices C_F holds zero, so no bench shows the offset correction
+       surviving sleep.
+     - Minor
+     - The hold bench runs 3 fixed-seed mismatch samples at every corner, so C_F holds
+       a real correction.
+     - The project row cf_droop fails if the differential C_F voltage changes by more
+       than 0.15 mV in one sleep.
