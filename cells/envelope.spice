@@ -34,6 +34,11 @@ XRE23 RE22 RE23 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1360
 * R_E2 unit
 XRE24 RE23 E2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1360
 
+* start the operating point near the zero-input envelope
+* The res_xhigh_po body is a behavioural expression, and a Newton step far off its operating point
+* overflows it; with a guess here the first iterations stay in range.
+.nodeset v(E1)=0.03 v(RSUM1)=0.0225 v(RSUM2)=0.015 v(RSUM3)=0.0075 v(FOOT)=0 v(E2)=0.03
+
 * S2
 * W=2: adds at most 0.6 Mohm to R_E2; E2 follows E1 in sleep, so little voltage is across it
 XS2N E2 ISOLATEB ENV VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

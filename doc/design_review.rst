@@ -51,8 +51,8 @@ the bench named in the last column.
      - channel_steps and channel_am print VBN, both C_F plates and ENV at t = 0
        (vbn_t0_v, cfp_t0_v, cfn_t0_v, env_t0_v). You compare them with the loop bench's
        op_vbn_v, op_cfp_v and op_cfn_v by reading the output of both benches, because
-       no row gates this. At typical they agree within 1 mV (the loop bench gives 0.6275,
-       1.1354 and 1.1386 V).
+       no row gates this. At typical they agree within 1 mV (channel_am gives 0.6275,
+       1.1356 and 1.1386 V, the loop bench 0.6275, 1.1354 and 1.1386 V).
    * - R4
      - The filter integrates only about 382 us a frame, 1.15 periods of the ripple, so
        the held sample carries an offset set by the carrier phase against the frame.
@@ -73,13 +73,13 @@ the bench named in the last column.
      - Minor
      - C_F droop is budgeted at 0.15 mV per sleep (the architecture, section Budgets).
      - The hold bench prints cf_droop_mv, judged by the project row cf_droop with 3
-       mismatch samples at every corner. The 50-frame run at ff_hot is not built yet and
-       is listed as pending.
+       mismatch samples (0.021 mV at most at typical). The 50-frame run at ff_hot is not
+       built yet and is listed as pending.
    * - M2
      - At ss_cold the resistors and MIM run 15 % and 11.5 % high. A wait of 5 nominal
        time constants is then only 3.9 real ones and leaves about 1 dB at 100 mV.
      - Minor
-     - Tones are stepped upward and each lasts 9 carrier periods (6 ms). The bench
+     - Tones are stepped upward and each lasts 12 carrier periods (8 ms). The bench
        prints settle_mv, the largest change between the last two period means of any
        tone.
      - Conformance at ss_cold.
@@ -95,15 +95,15 @@ the bench named in the last column.
        envelope.
      - Minor
      - The envelope switches are stacked.
-     - The hold bench prints env_droop_mv and e1_droop_mv. At ff_hot they are 0.04 and
-       0.05 mV.
+     - The hold bench prints env_droop_mv and e1_droop_mv. At ff_hot ENV rises by
+       0.02 mV and E1 falls by 0.06 mV over the sleep.
    * - M5
      - A hold-switch PMOS with its well on the gated rail forward-biases once VDDA
        floats in sleep, and drains INP, INN and C_F.
      - Minor
      - Every hold-switch PMOS has its well on VDD.
      - The hold bench prints vdda_end and cf_droop_mv. At ff_hot VDDA is 0.54 V asleep
-       and C_F changes by 0.005 mV.
+       and C_F changes by 0.004 mV.
    * - M6
      - The synchroniser and 16 settle clocks put track at about 19 us, beyond the 15 us
        stretch.
@@ -125,7 +125,8 @@ the bench named in the last column.
      - Open. Raising the poles to pass 200 Hz breaks the ripple limit of R1, because
        the filter integrates only about 382 us a frame.
      - The project row am_gain_200hz (channel_am.gain_200hz from
-       ``scripts/envfit.py``, at least 0.7) measures it and is listed as pending.
+       ``scripts/envfit.py``, at least 0.7) measures it and is listed as pending. At
+       typical the fitted filter passes 0.19 of the modulation.
    * - S2
      - Judging wake after one sleep from an always-on state misses the droop and
        frozen ripple that build up over many frames.
@@ -137,7 +138,7 @@ the bench named in the last column.
      - With matched devices C_F holds zero, so no bench shows the offset correction
        surviving sleep.
      - Minor
-     - The hold bench runs 3 fixed-seed mismatch samples at every corner, so C_F holds
-       a real correction.
+     - The hold bench runs 3 fixed-seed mismatch samples at typical, so C_F holds
+       a real correction (from -70 to +14 mV between the plates).
      - The project row cf_droop fails if the differential C_F voltage changes by more
        than 0.15 mV in one sleep.
