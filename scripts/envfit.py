@@ -13,6 +13,8 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.signal import lfilter
 
+from fitio import FitError, data_lines, figure
+
 NEPER_DB = 20 / math.log(10)
 HOLD_SETTLE_S = 2e-6
 TAU_MIN_S = 10e-6
@@ -55,31 +57,9 @@ Figures are printed as "name = value". Any input or fit problem ends the script
 with a non-zero exit and a one-line message on stderr."""
 
 
-class FitError(Exception):
-    pass
-
-
-def figure(name, value):
-    print(f"{name} = {np.format_float_positional(value, precision=6, trim='-')}")
-
-
 def read_record(path):
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise FitError(f"{path}: no such file")
-    except OSError as error:
-        raise FitError(f"{path}: {error.strerror}")
-    if not lines:
-        raise FitError(f"{path}: file is empty")
-
     rows = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
+    for number, text, fields in data_lines(path):
         if len(fields) != 6:
             raise FitError(f"{path}:{number}: garbled line, expected 6 columns "
                            f"(t isolate t hold t out) but found {len(fields)}")

@@ -11,6 +11,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
+from fitio import FitError, data_lines, figure
+
 NEPER_DB = 20 / math.log(10)
 FIT_LOW_MV = 1.0
 FIT_HIGH_MV = 100.0
@@ -36,32 +38,10 @@ Figures are printed as "name = value". Any input or fit problem ends the script
 with a non-zero exit and a one-line message on stderr."""
 
 
-class FitError(Exception):
-    pass
-
-
-def figure(name, value):
-    print(f"{name} = {np.format_float_positional(value, precision=6, trim='-')}")
-
-
 def read_points(path):
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise FitError(f"{path}: no such file")
-    except OSError as error:
-        raise FitError(f"{path}: {error.strerror}")
-    if not lines:
-        raise FitError(f"{path}: file is empty")
-
     amplitudes = []
     values = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
+    for number, text, fields in data_lines(path):
         if len(fields) != 2:
             raise FitError(f"{path}:{number}: garbled line, expected 'amplitude_mV value_V' "
                            f"but found {len(fields)} fields")
