@@ -19,7 +19,8 @@ VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
 * sensor: 1.5 kHz carrier, envelope 50.5 mV (1 + 0.9802 sin) from 1 to 100 mV, starting at 1 mV
-BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*time)
+.param carrier_phase=0
+BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*time + {carrier_phase}*pi/180)
 CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p

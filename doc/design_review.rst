@@ -64,8 +64,9 @@ the bench named in the last column.
        offset goes into D. ``scripts/envfit.py`` drives a duty-cycled two-pole model
        with the static law of the instantaneous input.
      - channel_steps and channel_am at typical. The same benches with the carrier phase
-       stepped over a ripple period run outside CI (``make phases``) and have not been
-       run yet.
+       stepped over a ripple period run outside CI (``make phases``). The worst errors
+       were 0.48 dB (channel_steps) and 0.62 dB (channel_am), at 90 degrees, as
+       recorded in the carrier-phase sweep page.
    * - M1
      - The loop is connected about 381 us a frame and removes only 1 to 7 % of a C_F
        error each frame. A droop added in every sleep therefore builds up to 13 to 83
@@ -88,8 +89,10 @@ the bench named in the last column.
        0.3 V, which leaves stage 3's tail with 0.2 V at ss_cold.
      - Minor
      - Stage 2 has its own R_CM (X2 in ``cells/la_core.spice``, ``cm_l=330``).
-     - The operating-point listing at ss_cold is not built yet and is listed as
-       pending.
+     - ``make stage-op`` lists every stage's common mode and tail V_DS at each corner
+       (the stage operating point page). Stage 2 stays within 10 mV of VCM and stage 3's
+       tail keeps 0.45 V at ss_cold. Stage 1 drifts by up to 27 mV, which misses the
+       20 mV target and is listed as pending.
    * - M4
      - S_ENV has the whole ENV voltage across it in sleep, and its leakage drains the
        envelope.
