@@ -2,7 +2,7 @@
 
 surewake-logamp is a power-gated, five-stage subthreshold logarithmic amplifier channel on SKY130, a hard macro for the
 sound processor of a fully implantable cochlear implant. It converts the envelope of a 1.5 kHz carrier from 1 to
-100 mV peak into a held output voltage that follows the log of the input, about 13 mV/dB at typical. A sequencer powers
+100 mV peak into a held output voltage that follows the log of the input, about 14 mV/dB at typical. A sequencer powers
 the channel for 400 us of every 1 ms frame. In the 600 us of sleep the channel draws tens of picoamps, and its envelope
 filter, offset-loop filter and input gates keep their charge behind switches, so the channel wakes into the envelope
 it left and no loop has to settle again.
