@@ -22,7 +22,10 @@ XR2 vr vcm 0 sky130_fd_pr__res_high_po W=0.35 L=233
 XR3 vr vcm 0 sky130_fd_pr__res_high_po W=0.35 L=233
 
 * chain as in la_core
-X1 vdda 0 vbn vcm vcm o1p o1n la_stage tail_w=14 pair_w=200 pair_l=4 load_l=58 cm_l=109
+X1A vdda 0 vbn vcm vcm o1p o1n la_stage pair_w=50
+X1B vdda 0 vbn vcm vcm o1p o1n la_stage pair_w=50
+X1C vdda 0 vbn vcm vcm o1p o1n la_stage pair_w=50
+X1D vdda 0 vbn vcm vcm o1p o1n la_stage pair_w=50
 X2 vdda 0 vbn o1p o1n o2p o2n la_stage cm_l=330
 X3 vdda 0 vbn o2p o2n o3p o3n la_stage
 X4 vdda 0 vbn o3p o3n o4p o4n la_stage

@@ -49,7 +49,7 @@ let cm_spread_mv = 1000*(vecmax(cm_all) - vecmin(cm_all))
 print cm_spread_mv
 
 * tail drain to VSS
-let tail1_vds_v = v(xdut.x3.x1.tail)
+let tail1_vds_v = v(xdut.x3.x1a.tail)
 let tail2_vds_v = v(xdut.x3.x2.tail)
 let tail3_vds_v = v(xdut.x3.x3.tail)
 let tail4_vds_v = v(xdut.x3.x4.tail)

@@ -7,8 +7,14 @@
 * INP and INN are cut from VCM in sleep and hold their charge on the gates and the sensor.
 .subckt la_core VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N
 
-* stage 1: 4 uA and an 800 um2 pair for flicker noise, R_L scaled for the same gain
-X1 VDDA VSS VBN INP INN O1P O1N la_stage tail_w=14 pair_w=200 pair_l=4 load_l=58 cm_l=109
+* stage 1: four default stages in parallel, 4.5 uA and an 800 um2 pair for flicker noise
+* Repeat the default tail and loads rather than scale them, so stage 1's common mode and gain
+* track VCM and the other stages over corners. A scaled tail (W=14) and shortened loads drifted
+* by up to 27 mV.
+X1A VDDA VSS VBN INP INN O1P O1N la_stage pair_w=50
+X1B VDDA VSS VBN INP INN O1P O1N la_stage pair_w=50
+X1C VDDA VSS VBN INP INN O1P O1N la_stage pair_w=50
+X1D VDDA VSS VBN INP INN O1P O1N la_stage pair_w=50
 * stage 2: shorter R_CM because the auxiliary pair's current flows in its loads
 X2 VDDA VSS VBN O1P O1N O2P O2N la_stage cm_l=330
 X3 VDDA VSS VBN O2P O2N O3P O3N la_stage

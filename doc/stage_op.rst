@@ -38,37 +38,37 @@ The listing below was run on 2026-12-22 with ``make stage-op``, on the schematic
      - ss_cold
      - ff_hot
    * - VDDA
-     - 1.7962
+     - 1.7961
      - 1.6157
-     - 1.9759
+     - 1.9758
    * - VCM
-     - 1.2007
-     - 1.0770
-     - 1.2914
+     - 1.2006
+     - 1.0769
+     - 1.2913
    * - O1
-     - 1.2018 (+1.1)
-     - 1.0574 (-19.5)
-     - 1.3181 (+26.7)
+     - 1.1978 (-2.8)
+     - 1.0743 (-2.6)
+     - 1.2880 (-3.2)
    * - O2
-     - 1.2050 (+4.3)
-     - 1.0860 (+9.1)
-     - 1.2909 (-0.5)
+     - 1.2050 (+4.4)
+     - 1.0855 (+8.6)
+     - 1.2915 (+0.2)
    * - O3
-     - 1.1989 (-1.8)
+     - 1.1988 (-1.8)
      - 1.0752 (-1.8)
-     - 1.2894 (-2.0)
+     - 1.2892 (-2.0)
    * - O4
-     - 1.1991 (-1.6)
+     - 1.1990 (-1.6)
      - 1.0755 (-1.4)
-     - 1.2894 (-2.0)
+     - 1.2893 (-2.0)
    * - O5
      - 1.1990 (-1.7)
      - 1.0755 (-1.4)
-     - 1.2894 (-2.0)
+     - 1.2893 (-2.0)
    * - Spread of O1 to O5
-     - 6.1 mV
-     - 28.6 mV
-     - 28.7 mV
+     - 7.2 mV
+     - 11.2 mV
+     - 3.4 mV
 
 .. list-table:: Tail V_DS in V
    :header-rows: 1
@@ -78,17 +78,17 @@ The listing below was run on 2026-12-22 with ``make stage-op``, on the schematic
      - ss_cold
      - ff_hot
    * - 1
-     - 0.599
-     - 0.468
-     - 0.712
+     - 0.598
+     - 0.467
+     - 0.709
    * - 2
-     - 0.568
-     - 0.422
-     - 0.696
+     - 0.564
+     - 0.436
+     - 0.671
    * - 3
      - 0.570
      - 0.446
-     - 0.673
+     - 0.674
    * - 4
      - 0.565
      - 0.437
@@ -98,6 +98,6 @@ The listing below was run on 2026-12-22 with ``make stage-op``, on the schematic
      - 0.437
      - 0.672
 
-The spread is within 20 mV at tt, and above it at ss_cold (28.6 mV) and ff_hot (28.7 mV).
+The spread is within 20 mV at every corner.
 The stage farthest from VCM is
-stage 2 at tt (+4.3 mV), stage 1 at ss_cold (-19.5 mV) and stage 1 at ff_hot (+26.7 mV).
+stage 2 at tt (+4.4 mV), stage 2 at ss_cold (+8.6 mV) and stage 1 at ff_hot (-3.2 mV).

@@ -59,7 +59,7 @@ shows OUT, the fitted model and the input envelope.
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
 
 `signoff/pending` lists every open item: the two rows above, the Verilog-A model, the drawn core and its extraction,
-the layout and model faults, the 50-frame offset-loop run, the stage 1 common mode and the datasheet. The design
+the layout and model faults, the 50-frame offset-loop run and the datasheet. The design
 review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the failures met
 during design are in `doc/design_notes.rst`.
 
