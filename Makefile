@@ -42,9 +42,12 @@ test: all
 	signoff run signoff/logamp.toml
 
 # Run the channel under the 200 Hz AM stimulus at typical and plot OUT against the input envelope
+# signoff sim exits 1 while a row of the bench misses (am_gain_200hz is open), so draw the plot
+# from the record first and then return that status.
 main: all
-	signoff sim signoff/logamp.toml channel_am --corner tt --out build/main
-	python3 scripts/envfit.py --am-phase -90 --plot doc/channel_am.png build/main/spec/channel_am/tt/am.txt
+	status=0; signoff sim signoff/logamp.toml channel_am --corner tt --out build/main || status=$$?; \
+	python3 scripts/envfit.py --am-phase -90 --plot doc/channel_am.png \
+		build/main/spec/channel_am/tt/am.txt && exit $$status
 
 # Step the carrier phase over a ripple period at typical and write doc/phase_sweep.rst (about 30 minutes)
 phases: all

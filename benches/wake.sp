@@ -63,35 +63,44 @@ let slope_mv_per_db = 1000*scale
 * find when hold falls after the last enable
 meas tran track_at when v(hold)=$&vmid fall=last
 let track_us = 1e6*(track_at - 11m)
-meas tran hold_judged find v(hold) at=11.04m
 
-* judge OUT 40 us after the first and the last wake, worst of the four phases
-meas tran first1 find v(out1) at=6.04m
-meas tran first2 find v(out2) at=6.04m
-meas tran first3 find v(out3) at=6.04m
-meas tran first4 find v(out4) at=6.04m
-meas tran last1 find v(out1) at=11.04m
-meas tran last2 find v(out2) at=11.04m
-meas tran last3 find v(out3) at=11.04m
-meas tran last4 find v(out4) at=11.04m
-let first = vector(4)
-let first[0] = first1
-let first[1] = first2
-let first[2] = first3
-let first[3] = first4
-let last = vector(4)
-let last[0] = last1
-let last[1] = last2
-let last[2] = last3
-let last[3] = last4
-let err_first_db = vecmax(abs(first - steady))/scale
-let err_db = vecmax(abs(last - steady))/scale
-
-* A held sample cannot pass: fail the row if hold is still high at 40 us.
-if hold_judged > vmid
-  echo "wake: hold is still high 40 us after enable"
-  let err_db = 99
+* judge OUT 40 us after every wake, worst of the four phases and the six wakes
+* Wakes differ: the first follows 5.4 ms awake and the last follows five duty-cycled frames.
+let err_db = 0
+let err_first_db = 0
+let err_last_db = 0
+let worst_wake = 0
+let wake = 1
+while wake <= 6
+  let t_judge = 5m + wake*1m + 40u
+  meas tran hold_at find v(hold) at=$&t_judge
+  meas tran out_a find v(out1) at=$&t_judge
+  meas tran out_b find v(out2) at=$&t_judge
+  meas tran out_c find v(out3) at=$&t_judge
+  meas tran out_d find v(out4) at=$&t_judge
+  let outs = vector(4)
+  let outs[0] = out_a
+  let outs[1] = out_b
+  let outs[2] = out_c
+  let outs[3] = out_d
+  let e = vecmax(abs(outs - steady))/scale
+  if hold_at > vmid
+    echo "wake: hold is still high 40 us after enable"
+    let e = 99
+  end
+  if wake = 1
+    let err_first_db = e
+  end
+  if wake = 6
+    let err_last_db = e
+  end
+  if e > err_db
+    let err_db = e
+    let worst_wake = wake
+  end
+  let wake = wake + 1
 end
+
 
 * find the last time after the last wake at which any phase is 0.5 dB or more off, or hold is high
 let tm = time
@@ -123,6 +132,6 @@ while tm[j] > 11m
   let j = j - 1
 end
 let settle_us = 1e6*(settle_at - 11m)
-print err_db err_first_db settle_us slope_mv_per_db track_us
+print err_db err_first_db err_last_db worst_wake settle_us slope_mv_per_db track_us
 .endc
 .end

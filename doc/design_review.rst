@@ -74,7 +74,7 @@ the bench named in the last column.
      - Minor
      - C_F droop is budgeted at 0.15 mV per sleep (the architecture, section Budgets).
      - The hold bench prints cf_droop_mv, judged by the project row cf_droop with 3
-       mismatch samples (0.021 mV at most at typical). The 50-frame run at ff_hot is not
+       mismatch samples at each corner (at most 0.019 mV, at ff_hot). The 50-frame run is not
        built yet and is listed as pending.
    * - M2
      - At ss_cold the resistors and MIM run 15 % and 11.5 % high. A wait of 5 nominal
@@ -128,7 +128,7 @@ the bench named in the last column.
        the filter integrates only about 382 us a frame.
      - The project row am_gain_200hz (channel_am.gain_200hz from
        ``scripts/envfit.py``, at least 0.7) measures it and is listed as pending. At
-       typical the fitted filter passes 0.19 of the modulation.
+       typical the fitted filter passes 0.18 of the modulation.
    * - S2
      - Judging wake after one sleep from an always-on state misses the droop and
        frozen ripple that build up over many frames.
@@ -140,7 +140,7 @@ the bench named in the last column.
      - With matched devices C_F holds zero, so no bench shows the offset correction
        surviving sleep.
      - Minor
-     - The hold bench runs 3 fixed-seed mismatch samples at typical, so C_F holds
-       a real correction (from -70 to +14 mV between the plates).
+     - The hold bench runs 3 fixed-seed mismatch samples at every corner, so C_F holds
+       a real correction (from -37 to +0.9 mV between the plates).
      - The project row cf_droop fails if the differential C_F voltage changes by more
        than 0.15 mV in one sleep.

@@ -23,22 +23,23 @@ it left and no loop has to settle again.
 ## Results
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads), because the
-core is not drawn yet. They were made by a whole `signoff run signoff/logamp.toml` of the spec rows on 2026-12-22 (the
-clean run of its faults check), and CI makes them again on every run. Mismatch rows give the worst sample. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low).
+core is not drawn yet. They were made by `.ci/run` on a clean clone of commit c3c93f0 on 2026-12-22, whose
+`signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, and CI makes them again on every run. Mismatch rows give the
+worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
+(1.98 V, 70 C, low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conformance, 1 to 100 mV | at most 2 dB | 0.43 | 0.31 | 0.59 | met |
-| conformance_mismatch, 10 samples | at most 2 dB | 1.61 | | | met |
-| wake, 40 us after enable, after the sixth 600 us sleep at 10 mV | at most 0.5 dB | 0.31 | 0.29 | 0.29 | met |
-| noise, 10 Hz to 10 kHz, input-referred | at most 15 uVrms | 7.3 | 7.0 | 7.8 | met (schematic, not the extracted core) |
-| active_current | at most 30 uA | 11.9 | | | met |
+| conformance, 1 to 100 mV | at most 2 dB | 0.34 | 0.29 | 0.44 | met |
+| conformance_mismatch, 10 samples | at most 2 dB | 1.36 | | | met |
+| wake, 40 us after enable, after the sixth 600 us sleep at 10 mV | at most 0.5 dB | 0.32 | 0.30 | 0.31 | met |
+| noise, 10 Hz to 10 kHz, input-referred | at most 15 uVrms | 7.1 | 7.0 | 7.4 | met (schematic, not the extracted core) |
+| active_current | at most 30 uA | 12.1 | | | met |
 | sleep_current | at most 20 nA | 0.034 | | | met |
-| hold_drift, 600 us | at most 10 mV | | | 0.052 | met |
+| hold_drift, 600 us | at most 10 mV | | | 0.051 | met |
 | model, Verilog-A against transistors | at most 0.5 dB | | | | pending: no model yet |
-| main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.091 | | | met |
-| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.22 | 0.072 | 0.45 | met |
+| main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.10 | | | met |
+| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.12 | 0.060 | 0.27 | met |
 | loop_stability, phase margin | at least 60 deg | 89.9 | 89.8 | 89.8 | met |
 | bias_startup | at most 20 us | 1.32 | 1.58 | 1.16 | met |
 | seq_bench, failures | 0 | 0 | | | met |
@@ -48,12 +49,12 @@ corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors hig
 | flow_hold, worst slack | at least 0 ns | 0.138 | | | met |
 | low_edge (stretch) | at most 0.3 mV | 0.56 | 0.56 | 0.56 | missed, gates nothing |
 | fast_wake (stretch) | at most 15 us | 19.4 | 19.4 | 19.4 | missed, gates nothing |
-| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.021 | 0.031 | 0.039 | met |
-| am_gain_200hz (project) | at least 0.7 | 0.19 | | | pending: still open |
+| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.009 | 0.007 | 0.019 | met |
+| am_gain_200hz (project) | at least 0.7 | 0.18 | | | pending: still open |
 
 The whole channel follows a 200 Hz AM envelope only weakly when it is duty-cycled, because the envelope filter
 integrates for about 382 us of each frame. main_typical meets its limit because its envelope model is fitted to the
-same run, and the project row am_gain_200hz shows the loss (0.19 against 0.7). The plot below, made by `make main`,
+same run, and the project row am_gain_200hz shows the loss (0.18 against 0.7). The plot below, made by `make main`,
 shows OUT, the fitted model and the input envelope.
 
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
@@ -101,6 +102,8 @@ envelope in `doc/channel_am.png`:
 ```
 python3 -m pip install -r requirements.txt && make main
 ```
+
+The plot is drawn in every case, and the command exits with status 1 as long as the open row am_gain_200hz misses.
 
 To run the tests (the script tests and the whole sign-off, as CI does):
 
