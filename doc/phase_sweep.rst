@@ -42,22 +42,22 @@ on the schematic.
      - channel_am err_db (dB)
      - channel_am gain_200hz
    * - 0
-     - 0.22
-     - 0.09
-     - 0.186
+     - 0.12
+     - 0.10
+     - 0.185
    * - 45
-     - 0.45
-     - 0.55
-     - 0.167
+     - 0.37
+     - 0.57
+     - 0.165
    * - 90
-     - 0.48
-     - 0.62
-     - 0.158
+     - 0.41
+     - 0.64
+     - 0.157
    * - 135
-     - 0.26
-     - 0.29
-     - 0.166
+     - 0.17
+     - 0.30
+     - 0.164
 
-Over the four phases channel_steps err_db runs from 0.22 to 0.48 dB, channel_am err_db
-from 0.09 to 0.62 dB, and gain_200hz from 0.158 to 0.186. Every err_db is within 2.0 dB.
+Over the four phases channel_steps err_db runs from 0.12 to 0.41 dB, channel_am err_db
+from 0.10 to 0.64 dB, and gain_200hz from 0.157 to 0.185. Every err_db is within 2.0 dB.
 gain_200hz is below 0.7 at every phase.
