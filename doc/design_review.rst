@@ -65,7 +65,7 @@ the bench named in the last column.
        with the static law of the instantaneous input.
      - channel_steps and channel_am at typical. The same benches with the carrier phase
        stepped over a ripple period run outside CI (``make phases``). The worst errors
-       were 0.48 dB (channel_steps) and 0.62 dB (channel_am), at 90 degrees, as
+       were 0.41 dB (channel_steps) and 0.64 dB (channel_am), at 90 degrees, as
        recorded in the carrier-phase sweep page.
    * - M1
      - The loop is connected about 381 us a frame and removes only 1 to 7 % of a C_F
@@ -134,8 +134,11 @@ the bench named in the last column.
        frozen ripple that build up over many frames.
      - Serious
      - The wake bench keeps enable high for 5.4 ms, runs six duty-cycled frames and
-       judges OUT 40 us after the sixth wake.
-     - Row wake at every corner. The bench also prints err_first_db for the first wake.
+       judges OUT 40 us after every wake, worst of all. Open: at some carrier phases the
+       held output alternates from frame to frame, and the worst wake gives 0.68, 0.59
+       and 0.90 dB at tt, ss_cold and ff_hot. The row is listed as pending.
+     - Row wake at every corner. The bench also prints err_first_db and err_last_db,
+       and the wake that was worst (worst_wake).
    * - S3
      - With matched devices C_F holds zero, so no bench shows the offset correction
        surviving sleep.

@@ -24,7 +24,9 @@ it left and no loop has to settle again.
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads), because the
 core is not drawn yet. They were made by `.ci/run` on a clean clone of commit c3c93f0 on 2026-12-22, whose
-`signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, and CI makes them again on every run. Mismatch rows give the
+`signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, except the wake row, which comes from
+`signoff sim signoff/logamp.toml wake` at each corner on the same day, after the bench was made to judge every wake.
+CI makes them all again on every run. Mismatch rows give the
 worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
 (1.98 V, 70 C, low).
 
@@ -32,7 +34,7 @@ worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors 
 |---|---|---|---|---|---|
 | conformance, 1 to 100 mV | at most 2 dB | 0.34 | 0.29 | 0.44 | met |
 | conformance_mismatch, 10 samples | at most 2 dB | 1.36 | | | met |
-| wake, 40 us after enable, after the sixth 600 us sleep at 10 mV | at most 0.5 dB | 0.32 | 0.30 | 0.31 | met |
+| wake, 40 us after enable, worst of six duty-cycled wakes at 10 mV | at most 0.5 dB | 0.68 | 0.59 | 0.90 | pending: missed |
 | noise, 10 Hz to 10 kHz, input-referred | at most 15 uVrms | 7.1 | 7.0 | 7.4 | met (schematic, not the extracted core) |
 | active_current | at most 30 uA | 12.1 | | | met |
 | sleep_current | at most 20 nA | 0.034 | | | met |
@@ -59,7 +61,11 @@ shows OUT, the fitted model and the input envelope.
 
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
 
-`signoff/pending` lists every open item: the two rows above, the Verilog-A model, the drawn core and its extraction,
+The wake row is judged 40 us after each of six wakes that follow one another at the 1 ms frame, at four carrier
+phases. At some phases the held output alternates from frame to frame, and the worst wake misses the limit at every
+corner, while the sixth wake alone is within 0.29 to 0.32 dB. The cause is not found yet (see the design notes).
+
+`signoff/pending` lists every open item: the three rows above, the Verilog-A model, the drawn core and its extraction,
 the layout and model faults, the 50-frame offset-loop run and the datasheet. The design
 review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the failures met
 during design are in `doc/design_notes.rst`.
