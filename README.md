@@ -23,10 +23,8 @@ it left and no loop has to settle again.
 ## Results
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads), because the
-core is not drawn yet. They were made by `.ci/run` on a clean clone of commit c3c93f0 on 2026-12-22, whose
-`signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, except the wake row, which comes from
-`signoff sim signoff/logamp.toml wake` at each corner on the same day, after the bench was made to judge every wake.
-CI makes them all again on every run. Mismatch rows give the
+core is not drawn yet. They were made by `.ci/run` on a clean clone of commit 00ebc41 on 2026-12-22, whose
+`signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, and CI makes them again on every run. Mismatch rows give the
 worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
 (1.98 V, 70 C, low).
 
