@@ -19,8 +19,10 @@ VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
 * sensor: 1.5 kHz carrier, envelope 50.5 mV (1 + 0.9802 sin) from 1 to 100 mV, starting at 1 mV
+* carrier phase at t = 0 in degrees; the tone starts from zero at its first upward crossing, so that
+* the operating point leaves no DC on the 1 nF sensor
 .param carrier_phase=0
-BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*time + {carrier_phase}*pi/180)
+BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*max(time - {(360-carrier_phase)/540000 - floor((360-carrier_phase)/360)/1500}, 0))
 CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p

@@ -16,19 +16,22 @@ VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
 * sensors: 10 mV tones, carrier phase stepped a quarter ripple period a channel
+* Start every tone from zero (a delay, not a phase), so that the operating point leaves no DC on
+* the 1 nF sensor. A tone that starts at 7 mV leaves that DC, which decays only with the 20 ms input
+* corner, and the offset input makes the held output alternate from frame to frame.
 BSRC1 src1 inn1 V = 10m*sin(2*pi*1500*time)
 CSRC1 src1 inp1 1n
 XCH1 vdd 0 inp1 inn1 out1 sleep isolate hold logamp_channel
 CL1 out1 0 1p
-BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*time + pi/4)
+BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*max(time - 315/540000, 0))
 CSRC2 src2 inp2 1n
 XCH2 vdd 0 inp2 inn2 out2 sleep isolate hold logamp_channel
 CL2 out2 0 1p
-BSRC3 src3 inn3 V = 10m*sin(2*pi*1500*time + pi/2)
+BSRC3 src3 inn3 V = 10m*sin(2*pi*1500*max(time - 270/540000, 0))
 CSRC3 src3 inp3 1n
 XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
 CL3 out3 0 1p
-BSRC4 src4 inn4 V = 10m*sin(2*pi*1500*time + 3*pi/4)
+BSRC4 src4 inn4 V = 10m*sin(2*pi*1500*max(time - 225/540000, 0))
 CSRC4 src4 inp4 1n
 XCH4 vdd 0 inp4 inn4 out4 sleep isolate hold logamp_channel
 CL4 out4 0 1p

@@ -134,9 +134,12 @@ the bench named in the last column.
        frozen ripple that build up over many frames.
      - Serious
      - The wake bench keeps enable high for 5.4 ms, runs six duty-cycled frames and
-       judges OUT 40 us after every wake, worst of all. Open: at some carrier phases the
-       held output alternates from frame to frame, and the worst wake gives 0.68, 0.59
-       and 0.90 dB at tt, ss_cold and ff_hot. The row is listed as pending.
+       judges OUT 40 us after every wake, worst of all. Open: the held level creeps by
+       about 1 mV a frame towards a duty-cycled level set by the carrier phase, and the
+       worst wake gives 0.60, 0.92 and 0.66 dB at tt, ss_cold and ff_hot. Connecting
+       the envelope for a whole number of ripple periods a frame, as the case
+       suggests, changes the sequencer and needs a review of its own first. The row is
+       listed as pending.
      - Row wake at every corner. The bench also prints err_first_db and err_last_db,
        and the wake that was worst (worst_wake).
    * - S3

@@ -32,7 +32,7 @@ worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors 
 |---|---|---|---|---|---|
 | conformance, 1 to 100 mV | at most 2 dB | 0.34 | 0.29 | 0.44 | met |
 | conformance_mismatch, 10 samples | at most 2 dB | 1.36 | | | met |
-| wake, 40 us after enable, worst of six duty-cycled wakes at 10 mV | at most 0.5 dB | 0.68 | 0.59 | 0.90 | pending: missed |
+| wake, 40 us after enable, worst of six duty-cycled wakes at 10 mV | at most 0.5 dB | 0.60 | 0.92 | 0.66 | pending: missed |
 | noise, 10 Hz to 10 kHz, input-referred | at most 15 uVrms | 7.1 | 7.0 | 7.4 | met (schematic, not the extracted core) |
 | active_current | at most 30 uA | 12.1 | | | met |
 | sleep_current | at most 20 nA | 0.034 | | | met |
@@ -60,8 +60,9 @@ shows OUT, the fitted model and the input envelope.
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
 
 The wake row is judged 40 us after each of six wakes that follow one another at the 1 ms frame, at four carrier
-phases. At some phases the held output alternates from frame to frame, and the worst wake misses the limit at every
-corner, while the sixth wake alone is within 0.29 to 0.32 dB. The cause is not found yet (see the design notes).
+phases, against an always-on twin. The held level creeps by about 1 mV a frame towards a duty-cycled level that the
+carrier phase against the frame sets, and the first wake at ss_cold sits low, so the worst wake misses the limit at
+every corner (see the design notes).
 
 `signoff/pending` lists every open item: the three rows above, the Verilog-A model, the drawn core and its extraction,
 the layout and model faults, the 50-frame offset-loop run and the datasheet. The design
