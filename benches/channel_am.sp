@@ -22,7 +22,7 @@ XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 * carrier phase at t = 0 in degrees; the tone starts from zero at its first upward crossing, so that
 * the operating point leaves no DC on the 1 nF sensor
 .param carrier_phase=0
-BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*max(time - {(360-carrier_phase)/540000 - floor((360-carrier_phase)/360)/1500}, 0))
+BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*max(time - {((360-carrier_phase)/540000)*sgn(carrier_phase)}, 0))
 CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p

@@ -18,15 +18,15 @@ XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 * carrier phase at t = 0 in degrees; the tone starts from zero at its first upward crossing, so that
 * the operating point leaves no DC on the 1 nF sensor
 .param carrier_phase=0
-BSRC1 src1 inn1 V = 1m*sin(2*pi*1500*max(time - {(360-carrier_phase)/540000 - floor((360-carrier_phase)/360)/1500}, 0))
+BSRC1 src1 inn1 V = 1m*sin(2*pi*1500*max(time - {((360-carrier_phase)/540000)*sgn(carrier_phase)}, 0))
 CSRC1 src1 inp1 1n
 XCH1 vdd 0 inp1 inn1 out1 sleep isolate hold logamp_channel
 CL1 out1 0 1p
-BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*max(time - {(360-carrier_phase)/540000 - floor((360-carrier_phase)/360)/1500}, 0))
+BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*max(time - {((360-carrier_phase)/540000)*sgn(carrier_phase)}, 0))
 CSRC2 src2 inp2 1n
 XCH2 vdd 0 inp2 inn2 out2 sleep isolate hold logamp_channel
 CL2 out2 0 1p
-BSRC3 src3 inn3 V = 100m*sin(2*pi*1500*max(time - {(360-carrier_phase)/540000 - floor((360-carrier_phase)/360)/1500}, 0))
+BSRC3 src3 inn3 V = 100m*sin(2*pi*1500*max(time - {((360-carrier_phase)/540000)*sgn(carrier_phase)}, 0))
 CSRC3 src3 inp3 1n
 XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
 CL3 out3 0 1p

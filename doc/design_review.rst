@@ -65,8 +65,8 @@ the bench named in the last column.
        with the static law of the instantaneous input.
      - channel_steps and channel_am at typical. The same benches with the carrier phase
        stepped over a ripple period run outside CI (``make phases``). The worst errors
-       were 0.41 dB (channel_steps) and 0.64 dB (channel_am), at 90 degrees, as
-       recorded in the carrier-phase sweep page.
+       were 0.12 dB (channel_steps, at 135 degrees) and 0.54 dB (channel_am, at 90
+       degrees), as recorded in the carrier-phase sweep page.
    * - M1
      - The loop is connected about 381 us a frame and removes only 1 to 7 % of a C_F
        error each frame. A droop added in every sleep therefore builds up to 13 to 83

@@ -31,7 +31,7 @@ is kept in ``build/phases/BENCH_PHASE/fit.log``.
 Results
 -------
 
-The sweep below was run on 2026-12-22 with ``make phases``, at the tt corner
+The sweep below was run on 2026-12-23 with ``make phases``, at the tt corner
 on the schematic.
 
 .. list-table:: Error and AM gain at each carrier phase
@@ -46,18 +46,18 @@ on the schematic.
      - 0.10
      - 0.185
    * - 45
-     - 0.37
-     - 0.57
-     - 0.165
+     - 0.09
+     - 0.46
+     - 0.150
    * - 90
-     - 0.41
-     - 0.64
-     - 0.157
+     - 0.08
+     - 0.54
+     - 0.141
    * - 135
-     - 0.17
-     - 0.30
-     - 0.164
+     - 0.12
+     - 0.47
+     - 0.150
 
-Over the four phases channel_steps err_db runs from 0.12 to 0.41 dB, channel_am err_db
-from 0.10 to 0.64 dB, and gain_200hz from 0.157 to 0.185. Every err_db is within 2.0 dB.
+Over the four phases channel_steps err_db runs from 0.08 to 0.12 dB, channel_am err_db
+from 0.10 to 0.54 dB, and gain_200hz from 0.141 to 0.185. Every err_db is within 2.0 dB.
 gain_200hz is below 0.7 at every phase.
