@@ -23,7 +23,7 @@ it left and no loop has to settle again.
 ## Results
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads), because the
-core is not drawn yet. They were made by `.ci/run` on a clean clone of commit 00ebc41 on 2026-12-22, whose
+core is not drawn yet. They were made by `.ci/run` on a clean clone of commit 1abc852 on 2026-12-23, whose
 `signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, and CI makes them again on every run. Mismatch rows give the
 worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
 (1.98 V, 70 C, low).
@@ -48,7 +48,7 @@ worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors 
 | flow_setup, worst slack | at least 0 ns | 9.50 | | | met |
 | flow_hold, worst slack | at least 0 ns | 0.138 | | | met |
 | low_edge (stretch) | at most 0.3 mV | 0.56 | 0.56 | 0.56 | missed, gates nothing |
-| fast_wake (stretch) | at most 15 us | 19.4 | 19.4 | 19.4 | missed, gates nothing |
+| fast_wake (stretch) | at most 15 us | over 100 | 19.4 | over 100 | missed, gates nothing |
 | cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.009 | 0.007 | 0.019 | met |
 | am_gain_200hz (project) | at least 0.7 | 0.18 | | | pending: still open |
 
@@ -62,7 +62,9 @@ shows OUT, the fitted model and the input envelope.
 The wake row is judged 40 us after each of six wakes that follow one another at the 1 ms frame, at four carrier
 phases, against an always-on twin. The held level creeps by about 1 mV a frame towards a duty-cycled level that the
 carrier phase against the frame sets, and the first wake at ss_cold sits low, so the worst wake misses the limit at
-every corner (see the design notes).
+every corner (see the design notes). The wake bench records 100 us after its last wake, and fast_wake reads 100 us
+when a phase is still 0.5 dB or more off at the end of that record, so "over 100" means that the output had not
+settled by then.
 
 `signoff/pending` lists every open item: the three rows above, the Verilog-A model, the drawn core and its extraction,
 the layout and model faults, the 50-frame offset-loop run and the datasheet. The design
