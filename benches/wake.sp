@@ -104,7 +104,6 @@ while wake <= 6
   let wake = wake + 1
 end
 
-
 * find the last time after the last wake at which any phase is 0.5 dB or more off, or hold is high
 let tm = time
 let n = length(tm)

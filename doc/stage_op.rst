@@ -28,7 +28,7 @@ in ``build/stage_op/listing.txt``.
 Results
 -------
 
-The listing below was run on 2026-12-22 with ``make stage-op``, on the schematic.
+The listing below was run on 2026-12-23 with ``make stage-op``, on the schematic.
 
 .. list-table:: Output common mode in V, with its difference from VCM in mV
    :header-rows: 1

@@ -125,8 +125,8 @@ python3 -m pip install -r requirements.txt && make test
 | `cells/` | one SPICE subcircuit a block |
 | `benches/` | ngspice decks, one a bench, and the sequencer drive `sequencer.inc` |
 | `rtl/` | the wake sequencer and its d_cosim wrapper |
-| `scripts/` | `logfit.py` (log-law fit), `envfit.py` (duty-cycled envelope fit), the logic and flow command benches |
+| `scripts/` | `logfit.py` (log-law fit), `envfit.py` (duty-cycled envelope fit), `phase_sweep.py` and `stage_op.py` (the pages of `make phases` and `make stage-op`), the logic and flow command benches |
 | `flow/` | the OpenROAD configuration of the sequencer |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, the sequencer testbenches and the planted faults |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, and the carrier-phase and stage operating-point pages, which `make phases` and `make stage-op` generate |
