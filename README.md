@@ -67,7 +67,7 @@ when a phase is still 0.5 dB or more off at the end of that record, so "over 100
 settled by then.
 
 `signoff/pending` lists every open item: the three rows above, the Verilog-A model, the drawn core and its extraction,
-the layout and model faults, the 50-frame offset-loop run and the datasheet. The design
+the layout and model faults, the 50-frame offset-loop run, the runs at the crossed corners and the datasheet. The design
 review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the failures met
 during design are in `doc/design_notes.rst`.
 
