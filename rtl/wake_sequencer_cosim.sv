@@ -4,14 +4,16 @@
 
 // Pack the ports into one vector each way, because d_cosim maps pins by vector position
 module wake_sequencer_cosim #(
-    parameter int N_SETTLE = 16
+    parameter int N_SETTLE = 16,
+    parameter int N_WINDOW = 333
 ) (
     input  logic [2:0] din,
     output logic [2:0] dout
 );
 
   wake_sequencer #(
-      .N_SETTLE(N_SETTLE)
+      .N_SETTLE(N_SETTLE),
+      .N_WINDOW(N_WINDOW)
   ) sequencer (
       .clk    (din[0]),
       .rst_n  (din[1]),

@@ -13,12 +13,14 @@ if ! vvp -n build/rtl/seq_reset_tb.vvp "$@" > "$log" 2>&1; then
     echo "seq_reset: Icarus failed" >&2
     exit 1
 fi
-grep -v '^unknown_outputs' "$log" || true
+grep -v -e '^unknown_outputs = ' -e '^reset_awake_failures = ' -e '\$finish called at' "$log" || true
 
-# Print the count last, and fail if Icarus printed none
-result=$(grep '^unknown_outputs = ' "$log" | tail -n 1)
-if [ -z "$result" ]; then
+# Print the counts last, and fail if Icarus printed either one
+unknown=$(grep -E '^unknown_outputs = [0-9]+$' "$log" | tail -n 1 || true)
+awake=$(grep -E '^reset_awake_failures = [0-9]+$' "$log" | tail -n 1 || true)
+if [ -z "$unknown" ] || [ -z "$awake" ]; then
     echo "seq_reset: no result from the simulation" >&2
     exit 1
 fi
-echo "$result"
+echo "$unknown"
+echo "$awake"

@@ -3,7 +3,9 @@
 `timescale 1ns / 1ns
 
 module channel_model #(
-    parameter int N_SETTLE = 16
+    parameter int N_SETTLE = 16,
+    parameter int N_WINDOW = 333,
+    parameter realtime CLOCK_PERIOD = 1000
 ) (
     input logic clk,
     input logic rst_n,
@@ -14,7 +16,8 @@ module channel_model #(
 );
 
   typedef enum int {
-    RUN,
+    AWAKE,
+    WINDOW,
     HOLD,
     ISOLATE,
     ASLEEP,
@@ -30,13 +33,22 @@ module channel_model #(
   localparam int IllegalCode = 4;
   localparam int Rules = 5;
 
+  // Lengths that make an enable pulse or an awake spell count as long
+  localparam int WakeClocks = N_SETTLE + 2 + N_WINDOW;
+  localparam int HeldClocks = 3 * (WakeClocks + 2);
+  localparam int LongAwakeClocks = N_SETTLE + N_WINDOW + 11;
+
   int failures = 0;
   bit [Rules-1:0] failing = '0;
 
   // Channel state
   phase_t phase = UNKNOWN;
   int settle_clocks = 0;
+  int window_clocks = 0;
+  int awake_clocks = 0;
   int bias_clocks = -1;
+  bit armed = 1'b0;
+  bit timed_out = 1'b0;
   logic [2:0] last_code = 3'b000;
   bit reset_seen = 1'b0;
 
@@ -45,29 +57,50 @@ module channel_model #(
   int edges = 0;
   realtime edge_time = 0;
   int pin_changes = 0;
+  int pulse_clocks = 0;
+  int pulse_windows = 0;
 
-  // Wake latency
+  // Enable as the pin shows it
+  realtime pin_change_time = 0;
+  phase_t pin_change_phase = UNKNOWN;
+  bit pin_change_armed = 1'b0;
+
+  // Wake and window-end latency
   int rise_edge = -1;
   realtime rise_time = 0;
   realtime pin_rise_time = 0;
   bit wake_clean = 1'b0;
+  bit window_clean = 1'b0;
   int latency_min = 0, latency_max = 0;
   realtime wake_time_min = 0, wake_time_max = 0;
+  int end_min = 0, end_max = 0;
+  realtime end_time_min = 0, end_time_max = 0;
 
   // Coverage
   int wakes = 0;
+  int clean_wakes = 0;
   int descents = 0;
   int settle_aborts = 0;
+  int full_windows = 0;
+  int clean_window_ends = 0;
+  int window_falls = 0;
+  int awake_falls = 0;
+  int long_awakes = 0;
+  int falls_in_hold = 0;
+  int falls_in_isolate = 0;
   int rises_in_hold = 0;
   int rises_in_isolate = 0;
+  int held_pulses = 0;
+  int disarmed_sleeps = 0;
   int sampled_glitches = 0;
   int missed_glitches = 0;
-  int clean_wakes = 0;
+  int short_high_armed = 0;
+  int short_low_window = 0;
   int resets_in[UNKNOWN+1];
 
   function automatic logic [2:0] code_of(input phase_t value);
     case (value)
-      RUN: return 3'b000;
+      AWAKE, WINDOW: return 3'b000;
       HOLD: return 3'b001;
       ISOLATE, SETTLE: return 3'b011;
       ASLEEP: return 3'b111;
@@ -75,10 +108,10 @@ module channel_model #(
     endcase
   endfunction
 
-  // Tell isolate from settle by where the channel came from
+  // Tell the window from the awake state, and isolate from settle, by where the channel came from
   function automatic phase_t decode(input logic [2:0] code, input phase_t previous);
     case (code)
-      3'b000: return RUN;
+      3'b000: if (previous == SETTLE || previous == WINDOW) return WINDOW; else return AWAKE;
       3'b001: return HOLD;
       3'b111: return ASLEEP;
       3'b011: if (previous == ASLEEP || previous == SETTLE) return SETTLE; else return ISOLATE;
@@ -86,15 +119,20 @@ module channel_model #(
     endcase
   endfunction
 
-  function automatic phase_t expect_next(input phase_t previous, input logic synced, input int clocks);
+  function automatic phase_t expect_next(input phase_t previous, input logic synced,
+                                         input bit was_armed);
     case (previous)
-      RUN: if (synced) return RUN; else return HOLD;
+      AWAKE: if (synced) return AWAKE; else return HOLD;
+      WINDOW: begin
+        if (!synced || window_clocks >= N_WINDOW) return HOLD;
+        return WINDOW;
+      end
       HOLD: return ISOLATE;
       ISOLATE: return ASLEEP;
-      ASLEEP: if (synced) return SETTLE; else return ASLEEP;
+      ASLEEP: if (synced && was_armed) return SETTLE; else return ASLEEP;
       SETTLE: begin
         if (!synced) return ASLEEP;
-        if (clocks >= N_SETTLE) return RUN;
+        if (settle_clocks >= N_SETTLE) return WINDOW;
         return SETTLE;
       end
       default: return UNKNOWN;
@@ -107,7 +145,8 @@ module channel_model #(
 
   task automatic fail(input string message);
     failures++;
-    $display("seq_bench: FAIL N_SETTLE=%0d at %0.3f us: %s", N_SETTLE, $realtime / 1000.0, message);
+    $display("seq_bench: FAIL N_SETTLE=%0d N_WINDOW=%0d at %0.3f us: %s", N_SETTLE, N_WINDOW,
+             $realtime / 1000.0, message);
   endtask
 
   task automatic check(input int rule, input bit bad, input string message);
@@ -138,17 +177,33 @@ module channel_model #(
         wake_clean <= 1'b1;
       end else if (!enable) begin
         wake_clean <= 1'b0;
+        window_clean <= 1'b0;
       end
     end
   end
 
+  // Watch the enable pin
   always @(enable) begin
+    logic [2:0] code;
+    code = {sleep, isolate, hold};
     pin_changes++;
+
+    // Count pulses shorter than two clocks by the phase they began in
+    if (rst_n && $realtime - pin_change_time < 2 * CLOCK_PERIOD) begin
+      if (!enable && pin_change_phase == ASLEEP && pin_change_armed) short_high_armed++;
+      if (enable && pin_change_phase == WINDOW) short_low_window++;
+    end
+    pin_change_time = $realtime;
+    pin_change_phase = phase;
+    pin_change_armed = armed;
+
     if (enable) begin
       pin_rise_time = $realtime;
-      if (rst_n && {sleep, isolate, hold} == 3'b001) rises_in_hold++;
-      else if (rst_n && {sleep, isolate, hold} == 3'b011 && (phase == HOLD || phase == ISOLATE))
-        rises_in_isolate++;
+      if (rst_n && code == 3'b001) rises_in_hold++;
+      else if (rst_n && code == 3'b011 && (phase == HOLD || phase == ISOLATE)) rises_in_isolate++;
+    end else if (rst_n && timed_out) begin
+      if (code == 3'b001) falls_in_hold++;
+      else if (code == 3'b011 && (phase == HOLD || phase == ISOLATE)) falls_in_isolate++;
     end
   end
 
@@ -164,23 +219,33 @@ module channel_model #(
   // Check the channel every clock, midway between edges
   always @(negedge clk) begin
     logic [2:0] code;
+    logic synced;
     phase_t expected, previous;
+    bit was_armed;
     code = {sleep, isolate, hold};
+    synced = samples[2];
     previous = phase;
 
     if (!rst_n || reset_seen) begin
       // Reset is the channel's settled operating point, so the bias counts as settled
-      previous = RUN;
+      previous = AWAKE;
       settle_clocks = 0;
+      window_clocks = 0;
+      awake_clocks = 0;
       bias_clocks = N_SETTLE;
+      armed = 1'b0;
+      timed_out = 1'b0;
+      pulse_clocks = 0;
+      pulse_windows = 0;
       last_code = 3'b000;
       failing = '0;
     end
+    was_armed = armed;
 
     if (!rst_n) begin
-      expected = RUN;
+      expected = AWAKE;
     end else begin
-      expected = expect_next(previous, samples[2], settle_clocks);
+      expected = expect_next(previous, synced, was_armed);
     end
 
     // Compare with the expected phase
@@ -190,15 +255,44 @@ module channel_model #(
     end else begin
       check(IllegalCode, 1'b0, "");
       if (expected != UNKNOWN && code != code_of(expected)) begin
-        fail($sformatf("after %s with synchronised enable %b, expected %s, saw %s", previous.name(),
-                       samples[2], expected.name(), show(code)));
+        fail($sformatf("after %s with synchronised enable %b%s, expected %s, saw %s",
+                       previous.name(), synced, was_armed ? " (armed)" : "", expected.name(),
+                       show(code)));
         phase = decode(code, previous);
       end else begin
         if (expected == UNKNOWN) phase = decode(code, previous);
         else phase = expected;
       end
     end
+
+    // Check the window's length as it ends
+    if (rst_n && previous == WINDOW && phase != WINDOW) begin
+      if (synced && window_clocks != N_WINDOW)
+        fail($sformatf("window ended after %0d clocks with enable high, expected %0d",
+                       window_clocks, N_WINDOW));
+      if (!synced && window_clocks > N_WINDOW)
+        fail($sformatf("window ran %0d clocks, expected at most %0d", window_clocks, N_WINDOW));
+    end
+
+    // Check one window per enable pulse
+    if (!synced) begin
+      pulse_clocks = 0;
+      pulse_windows = 0;
+    end else if (rst_n) begin
+      pulse_clocks++;
+    end
+    if (rst_n && previous != WINDOW && phase == WINDOW) begin
+      if (pulse_windows != 0) fail("second window in one enable pulse");
+      pulse_windows++;
+    end
+    if (rst_n && pulse_clocks == HeldClocks && pulse_windows == 1) held_pulses++;
+
+    // Update the clock counts and arming
     settle_clocks = (phase == SETTLE) ? settle_clocks + 1 : 0;
+    window_clocks = (phase == WINDOW) ? window_clocks + 1 : 0;
+    awake_clocks = (rst_n && phase == AWAKE) ? awake_clocks + 1 : 0;
+    if (!synced) armed = 1'b1;
+    else if (previous == SETTLE && phase == WINDOW) armed = 1'b0;
 
     // Update the bias, envelope and output state
     if (sleep !== 1'b0) bias_clocks = -1;
@@ -219,17 +313,27 @@ module channel_model #(
 
     // Count the transitions of interest
     if (rst_n && !reset_seen) begin
-      if (previous == SETTLE && phase == RUN) wakes++;
+      if (previous == SETTLE && phase == WINDOW) wakes++;
       if (previous == SETTLE && phase == ASLEEP) settle_aborts++;
       if (previous == ISOLATE && phase == ASLEEP) descents++;
+      if (previous == AWAKE && phase == HOLD) awake_falls++;
+      if (previous == WINDOW && phase == HOLD) begin
+        if (synced) full_windows++;
+        else window_falls++;
+      end
+      if (previous == ASLEEP && !synced && !was_armed && timed_out)
+        disarmed_sleeps++;
     end
+    if (phase == SETTLE || phase == WINDOW || phase == AWAKE) timed_out = 1'b0;
+    else if (previous == WINDOW && phase == HOLD && synced) timed_out = 1'b1;
+    if (awake_clocks == LongAwakeClocks) long_awakes++;
 
     // Check the wake latency when enable rose on an asleep channel and stayed high
     if (rst_n && rise_edge >= 0 && edges == rise_edge + 1 && phase != ASLEEP) wake_clean = 1'b0;
     // A wake is clean only once the channel was seen asleep at the edge after the first high
     // sample; a settle that ends sooner belongs to an earlier rise (a low sample still in the
     // synchroniser), and is left to the clock-by-clock check above.
-    if (rst_n && !reset_seen && previous == SETTLE && phase == RUN && wake_clean &&
+    if (rst_n && !reset_seen && previous == SETTLE && phase == WINDOW && wake_clean &&
         edges >= rise_edge + 2) begin
       int latency;
       realtime wake_time;
@@ -244,7 +348,25 @@ module channel_model #(
       if (clean_wakes == 0 || wake_time > wake_time_max) wake_time_max = wake_time;
       clean_wakes++;
       wake_clean = 1'b0;
+      window_clean = 1'b1;
     end
+
+    // Check when a clean window ends with enable still high
+    if (rst_n && !reset_seen && previous == WINDOW && phase != WINDOW && synced && window_clean) begin
+      int latency;
+      realtime end_time;
+      latency = edges - rise_edge;
+      end_time = edge_time - rise_time;
+      if (latency != WakeClocks)
+        fail($sformatf("window ended %0d clocks after the first high enable sample, expected %0d",
+                       latency, WakeClocks));
+      if (clean_window_ends == 0 || latency < end_min) end_min = latency;
+      if (clean_window_ends == 0 || latency > end_max) end_max = latency;
+      if (clean_window_ends == 0 || end_time < end_time_min) end_time_min = end_time;
+      if (clean_window_ends == 0 || end_time > end_time_max) end_time_max = end_time;
+      clean_window_ends++;
+    end
+    if (phase != WINDOW) window_clean = 1'b0;
 
     last_code = code;
     reset_seen = 1'b0;
@@ -252,28 +374,53 @@ module channel_model #(
 
   // Report coverage, and fail on any case that the stimulus never reached
   task automatic summarize();
-    $display("seq_bench: N_SETTLE=%0d: %0d wakes, %0d descents, %0d settle aborts", N_SETTLE, wakes,
-             descents, settle_aborts);
-    $display("seq_bench: N_SETTLE=%0d: enable rose %0d times in hold and %0d times in isolate",
-             N_SETTLE, rises_in_hold, rises_in_isolate);
-    $display("seq_bench: N_SETTLE=%0d: %0d enable pulses of one clock, %0d missed by every edge",
-             N_SETTLE, sampled_glitches, missed_glitches);
-    $display("seq_bench: N_SETTLE=%0d: resets in run %0d, hold %0d, isolate %0d, asleep %0d, settle %0d",
-             N_SETTLE, resets_in[RUN], resets_in[HOLD], resets_in[ISOLATE], resets_in[ASLEEP],
-             resets_in[SETTLE]);
-    $display("seq_bench: N_SETTLE=%0d: %0d clean wakes, track %0d to %0d clocks after the first sample, %0.1f to %0.1f us after enable",
-             N_SETTLE, clean_wakes, latency_min, latency_max, wake_time_min / 1000.0,
+    string name;
+    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d:", N_SETTLE, N_WINDOW);
+    $display("%s %0d wakes, %0d full windows, %0d descents, %0d settle aborts", name, wakes,
+             full_windows, descents, settle_aborts);
+    $display("%s enable fell %0d times in the window, %0d in the awake state after reset", name,
+             window_falls, awake_falls);
+    $display("%s enable fell %0d times in hold and %0d times in isolate after a full window", name,
+             falls_in_hold, falls_in_isolate);
+    $display("%s enable rose %0d times in hold and %0d times in isolate", name, rises_in_hold,
+             rises_in_isolate);
+    $display("%s %0d enable pulses held over %0d clocks with one window, %0d sleeps with enable high",
+             name, held_pulses, HeldClocks, disarmed_sleeps);
+    $display("%s %0d awake spells after reset of %0d clocks or more", name, long_awakes,
+             LongAwakeClocks);
+    $display("%s %0d enable pulses of one clock, %0d missed by every edge", name, sampled_glitches,
+             missed_glitches);
+    $display("%s pulses under two clocks: %0d high while asleep and armed, %0d low in the window",
+             name, short_high_armed, short_low_window);
+    $display("%s resets in awake %0d, window %0d, hold %0d, isolate %0d, asleep %0d, settle %0d",
+             name, resets_in[AWAKE], resets_in[WINDOW], resets_in[HOLD], resets_in[ISOLATE],
+             resets_in[ASLEEP], resets_in[SETTLE]);
+    $display("%s %0d clean wakes, track %0d to %0d clocks after the first sample, %0.1f to %0.1f us after enable",
+             name, clean_wakes, latency_min, latency_max, wake_time_min / 1000.0,
              wake_time_max / 1000.0);
+    $display("%s %0d clean window ends, %0d to %0d clocks after the first sample, %0.1f to %0.1f us after enable",
+             name, clean_window_ends, end_min, end_max, end_time_min / 1000.0, end_time_max / 1000.0);
 
     if (wakes == 0) fail("no wake");
     if (clean_wakes == 0) fail("no wake with a measured latency");
+    if (full_windows == 0) fail("no full window");
+    if (clean_window_ends == 0) fail("no window end with a measured latency");
     if (descents == 0) fail("no descent");
     if (settle_aborts == 0) fail("no enable fall during settle");
+    if (window_falls == 0) fail("no enable fall during the window");
+    if (awake_falls == 0) fail("no enable fall in the awake state after reset");
+    if (falls_in_hold == 0) fail("no enable fall during hold after a full window");
+    if (falls_in_isolate == 0) fail("no enable fall during isolate after a full window");
     if (rises_in_hold == 0) fail("no enable rise during hold");
     if (rises_in_isolate == 0) fail("no enable rise during isolate");
+    if (held_pulses == 0) fail("no enable pulse held over several windows");
+    if (disarmed_sleeps == 0) fail("no sleep with enable high after a full window");
+    if (long_awakes == 0) fail("no long awake spell after reset");
     if (sampled_glitches == 0) fail("no enable pulse of one clock");
     if (missed_glitches == 0) fail("no enable pulse between edges");
-    for (int p = RUN; p <= SETTLE; p++) begin
+    if (short_high_armed == 0) fail("no short high enable pulse while asleep and armed");
+    if (short_low_window == 0) fail("no short low enable pulse in the window");
+    for (int p = AWAKE; p <= SETTLE; p++) begin
       phase_t value = phase_t'(p);
       if (resets_in[p] == 0) fail($sformatf("no reset in %s", value.name()));
     end

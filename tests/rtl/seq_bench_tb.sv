@@ -4,6 +4,7 @@
 
 module sequencer_case #(
     parameter int N_SETTLE = 16,
+    parameter int N_WINDOW = 333,
     parameter int SEED = 1
 );
 
@@ -11,8 +12,11 @@ module sequencer_case #(
   localparam int FrameHigh = 400_000;
   localparam int FrameLow = 600_000;
   localparam int Frames = 8;
+  localparam int HeldFrames = 3;
   localparam int RandomSegments = 2500;
   localparam int PhaseTimeout = 2000;
+  localparam int LongAwake = N_SETTLE + N_WINDOW + 20;
+  localparam int LongLevel = (2 * (N_SETTLE + N_WINDOW + 2) > 600) ? 2 * (N_SETTLE + N_WINDOW + 2) : 600;
 
   localparam logic [2:0] RunCode = 3'b000;
   localparam logic [2:0] HoldCode = 3'b001;
@@ -29,7 +33,8 @@ module sequencer_case #(
   always #(Period / 2) clk = ~clk;
 
   wake_sequencer #(
-      .N_SETTLE(N_SETTLE)
+      .N_SETTLE(N_SETTLE),
+      .N_WINDOW(N_WINDOW)
   ) dut (
       .clk    (clk),
       .rst_n  (rst_n),
@@ -40,7 +45,9 @@ module sequencer_case #(
   );
 
   channel_model #(
-      .N_SETTLE(N_SETTLE)
+      .N_SETTLE(N_SETTLE),
+      .N_WINDOW(N_WINDOW),
+      .CLOCK_PERIOD(Period)
   ) model (
       .clk    (clk),
       .rst_n  (rst_n),
@@ -89,7 +96,13 @@ module sequencer_case #(
                            code[2], code[1], code[0]));
   endtask
 
-  // Park the channel asleep or running with enable steady
+  task automatic expect_code(input logic [2:0] code, input string where);
+    if ({sleep, isolate, hold} !== code)
+      model.fail($sformatf("%s: saw sleep %b isolate %b hold %b, expected sleep %b isolate %b hold %b",
+                           where, sleep, isolate, hold, code[2], code[1], code[0]));
+  endtask
+
+  // Park the channel asleep with enable low
   // The outputs can already show the wanted code while an earlier enable level is still in
   // the two-flop synchroniser (say after a reset released with enable low), so let the new
   // level through the synchroniser and one state update before looking for the code.
@@ -100,11 +113,21 @@ module sequencer_case #(
     wait_clocks(3);
   endtask
 
-  task automatic go_running();
+  // Start a window from a sleep with enable low, and stop a few clocks into it
+  task automatic go_window();
+    go_asleep();
     set_enable(1'b1);
-    wait_clocks(3);
     wait_code(RunCode);
-    wait_clocks(3);
+    wait_clocks(2);
+  endtask
+
+  task automatic fall_in_window(input int clocks);
+    go_asleep();
+    set_enable(1'b1);
+    wait_code(RunCode);
+    wait_clocks(clocks);
+    set_enable(1'b0);
+    wait_code(AsleepCode);
   endtask
 
   task automatic clear_edges();
@@ -133,24 +156,41 @@ module sequencer_case #(
   endtask
 
   initial begin
+    string name;
+    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d:", N_SETTLE, N_WINDOW);
+
     // Release reset with enable low
     #(3 * Period + 300);
     rst_n = 1'b1;
     wait_code(AsleepCode);
 
     // Run frames at the real timing
-    $display("seq_bench: N_SETTLE=%0d: %0d frames of 1 ms, enable high 400 us", N_SETTLE, Frames);
+    // The window must end and the channel sleep well before enable falls.
+    $display("%s %0d frames of 1 ms, enable high 400 us", name, Frames);
     @(posedge clk);
     #(300);
     repeat (Frames) begin
       enable = 1'b1;
-      #(FrameHigh);
+      #(FrameHigh - Period);
+      expect_code(AsleepCode, "end of the enable pulse");
+      #(Period);
+      enable = 1'b0;
+      #(FrameLow);
+    end
+
+    // Hold enable high across several frames
+    $display("%s enable held high for %0d frames, twice", name, HeldFrames);
+    repeat (2) begin
+      enable = 1'b1;
+      #(HeldFrames * (FrameHigh + FrameLow) + FrameHigh - Period);
+      expect_code(AsleepCode, "end of a long enable pulse");
+      #(Period);
       enable = 1'b0;
       #(FrameLow);
     end
 
     // Drop enable at every clock of settle
-    $display("seq_bench: N_SETTLE=%0d: enable falling in settle", N_SETTLE);
+    $display("%s enable falling in settle", name);
     for (int clocks = 0; clocks <= N_SETTLE + 1; clocks++) begin
       go_asleep();
       set_enable(1'b1);
@@ -160,31 +200,54 @@ module sequencer_case #(
       wait_code(AsleepCode);
     end
 
+    // Drop enable near both ends of the window and inside it
+    $display("%s enable falling in the window", name);
+    for (int clocks = 0; clocks < 6; clocks++) fall_in_window(clocks);
+    repeat (6) fall_in_window(draw(6, N_WINDOW - 7));
+    for (int clocks = N_WINDOW - 6; clocks <= N_WINDOW; clocks++) fall_in_window(clocks);
+
+    // Drop enable in hold and isolate after a full window, then raise it for a new window
+    $display("%s enable falling in hold and isolate after a full window", name);
+    repeat (3) begin
+      go_window();
+      wait_code(HoldCode);
+      set_enable_here(1'b0);
+      wait_code(AsleepCode);
+      set_enable(1'b1);
+      wait_code(RunCode);
+      wait_code(HoldCode);
+      wait_code(IsolateCode);
+      set_enable_here(1'b0);
+      wait_code(AsleepCode);
+      set_enable(1'b1);
+      wait_code(RunCode);
+    end
+
     // Raise enable again during the descent
-    $display("seq_bench: N_SETTLE=%0d: enable rising during the descent", N_SETTLE);
+    $display("%s enable rising during the descent", name);
     for (int clocks = 0; clocks <= 5; clocks++) begin
-      go_running();
+      go_window();
       set_enable(1'b0);
       wait_clocks(clocks);
       set_enable(1'b1);
       wait_code(RunCode);
     end
-    go_running();
+    go_window();
     set_enable(1'b0);
     wait_code(HoldCode);
     set_enable_here(1'b1);
     wait_code(RunCode);
-    go_running();
+    go_window();
     set_enable(1'b0);
     wait_code(HoldCode);
     wait_code(IsolateCode);
     set_enable_here(1'b1);
     wait_code(RunCode);
 
-    // Glitch enable in run, asleep and settle
-    $display("seq_bench: N_SETTLE=%0d: enable glitches", N_SETTLE);
+    // Glitch enable in the window, asleep and settle
+    $display("%s enable glitches", name);
     repeat (8) begin
-      go_running();
+      go_window();
       pulse_enable(draw(20, Period - 20));
       wait_clocks(10);
       go_asleep();
@@ -198,16 +261,32 @@ module sequencer_case #(
       wait_code(RunCode);
     end
 
+    // Pulse enable for one to two clocks
+    // A low pulse this long is always sampled, so it ends the window and arms a new one.
+    $display("%s enable pulses of one to two clocks", name);
+    repeat (8) begin
+      go_asleep();
+      pulse_enable(draw(Period + 20, 2 * Period - 20));
+      wait_clocks(N_SETTLE + 6);
+      go_window();
+      pulse_enable(draw(Period + 20, 2 * Period - 20));
+      wait_code(HoldCode);
+      wait_code(RunCode);
+      wait_code(AsleepCode);
+      pulse_enable(draw(20, 2 * Period - 20));
+      wait_clocks(N_SETTLE + 8);
+    end
+
     // Reset in every phase
-    $display("seq_bench: N_SETTLE=%0d: reset in every phase", N_SETTLE);
+    $display("%s reset in every phase", name);
     for (int release_level = 0; release_level <= 1; release_level++) begin
-      go_running();
+      go_window();
       pulse_reset(draw(1, 3), 1'(release_level));
-      go_running();
+      go_window();
       set_enable(1'b0);
       wait_code(HoldCode);
       pulse_reset(draw(1, 3), 1'(release_level), 1'b1);
-      go_running();
+      go_window();
       set_enable(1'b0);
       wait_code(HoldCode);
       wait_code(IsolateCode);
@@ -221,8 +300,23 @@ module sequencer_case #(
       pulse_reset(draw(1, 3), 1'(release_level));
     end
 
+    // Keep the channel awake after a reset released with enable high
+    $display("%s reset released with enable high", name);
+    repeat (2) begin
+      go_window();
+      pulse_reset(draw(1, 3), 1'b1);
+      wait_clocks(LongAwake);
+      expect_code(RunCode, "awake after reset, enable high");
+      pulse_reset(draw(1, 3), 1'b1);
+      wait_clocks(LongAwake);
+      expect_code(RunCode, "awake after a second reset, enable high");
+      set_enable(1'b0);
+      wait_code(HoldCode);
+      wait_code(AsleepCode);
+    end
+
     // Drive random enable patterns
-    $display("seq_bench: N_SETTLE=%0d: %0d random enable segments", N_SETTLE, RandomSegments);
+    $display("%s %0d random enable segments", name, RandomSegments);
     repeat (RandomSegments) begin
       int kind;
       kind = draw(0, 99);
@@ -233,13 +327,14 @@ module sequencer_case #(
       end else begin
         enable = ~enable;
         if (kind < 75) #(draw(Period, (N_SETTLE + 6) * Period));
-        else #(draw(20 * Period, 600 * Period));
+        else #(draw(20 * Period, LongLevel * Period));
         clear_edges();
       end
     end
 
     // Finish asleep
     go_asleep();
+    $display("%s stimulus done at %0.1f ms", name, $realtime / 1.0e6);
     done = 1'b1;
   end
 
@@ -251,15 +346,24 @@ module seq_bench_tb;
 
   sequencer_case #(
       .N_SETTLE(16),
+      .N_WINDOW(333),
       .SEED(16)
   ) settle16 ();
 
   sequencer_case #(
       .N_SETTLE(11),
+      .N_WINDOW(333),
       .SEED(11)
   ) settle11 ();
 
-  // Stop with no count if the stimulus never finishes (a normal run ends near 0.23 s)
+  // Short window, so that the random segments cross many window ends
+  sequencer_case #(
+      .N_SETTLE(16),
+      .N_WINDOW(20),
+      .SEED(20)
+  ) window20 ();
+
+  // Stop with no count if the stimulus never finishes (a normal run ends near 0.4 s)
   localparam realtime Watchdog = 2.0e9;
 
   initial begin
@@ -269,12 +373,13 @@ module seq_bench_tb;
   end
 
   initial begin
-    $display("seq_bench: N_SETTLE 16 and 11, 1 MHz clock");
-    wait (settle16.done && settle11.done);
+    $display("seq_bench: N_SETTLE 16 and 11 with N_WINDOW 333, N_SETTLE 16 with N_WINDOW 20, 1 MHz clock");
+    wait (settle16.done && settle11.done && window20.done);
 
     settle16.model.summarize();
     settle11.model.summarize();
-    failures = settle16.model.failures + settle11.model.failures;
+    window20.model.summarize();
+    failures = settle16.model.failures + settle11.model.failures + window20.model.failures;
     $display("failures = %0d", failures);
     $finish;
   end

@@ -16,6 +16,14 @@ module seq_reset_tb;
   bit skip_reset;
   int unknown_outputs;
 
+  // One more sequencer, released with enable high on the running clock
+  localparam int Settle = 16;
+  localparam int Window = 333;
+  localparam int AwakeClocks = Settle + Window + 20;
+  logic awake_enable = 1'b1;
+  logic awake_sleep, awake_isolate, awake_hold;
+  int reset_awake_failures = 0;
+
   for (genvar i = 0; i < Cases; i++) begin : g_case
     wake_sequencer dut (
         .clk    (clk[i]),
@@ -26,6 +34,18 @@ module seq_reset_tb;
         .hold   (hold[i])
     );
   end
+
+  wake_sequencer #(
+      .N_SETTLE(Settle),
+      .N_WINDOW(Window)
+  ) awake_dut (
+      .clk    (running_clock),
+      .rst_n  (rst_n),
+      .enable (awake_enable),
+      .sleep  (awake_sleep),
+      .isolate(awake_isolate),
+      .hold   (awake_hold)
+  );
 
   // Case i holds enable at i % 2 and the clock low, high or running for i / 2 = 0, 1, 2
   always #ClockHalf running_clock = ~running_clock;
@@ -46,6 +66,15 @@ module seq_reset_tb;
     for (int i = 0; i < Cases; i++) if ($isunknown(value[i])) count++;
     return count;
   endfunction
+
+  task automatic expect_awake_code(input logic [2:0] code, input string where);
+    if ({awake_sleep, awake_isolate, awake_hold} !== code) begin
+      reset_awake_failures++;
+      $display("seq_reset: FAIL at %0.3f us, %s: sleep %b isolate %b hold %b, expected sleep %b isolate %b hold %b",
+               $realtime / 1000.0, where, awake_sleep, awake_isolate, awake_hold, code[2], code[1],
+               code[0]);
+    end
+  endtask
 
   function automatic string clock_name(input int i);
     case (i / 2)
@@ -74,7 +103,32 @@ module seq_reset_tb;
     for (int i = 0; i < Cases; i++)
       $display("seq_reset: released, enable %0d clock %-7s sleep %b isolate %b hold %b",
                enable[i], clock_name(i), sleep[i], isolate[i], hold[i]);
+
+    // Stay awake with enable high for longer than a settle and a window
+    $display("seq_reset: reset released with enable high, N_SETTLE %0d N_WINDOW %0d, checking %0d clocks",
+             Settle, Window, AwakeClocks);
+    repeat (AwakeClocks) begin
+      @(negedge running_clock);
+      expect_awake_code(3'b000, "awake after reset, enable high");
+    end
+
+    // Drop enable, then expect hold, isolate and asleep once it is through the synchroniser
+    @(negedge running_clock);
+    #(ClockHalf / 2);
+    awake_enable = 1'b0;
+    $display("seq_reset: enable dropped at %0.3f us", $realtime / 1000.0);
+    for (int clocks = 1; clocks <= 8; clocks++) begin
+      @(negedge running_clock);
+      case (clocks)
+        1, 2: expect_awake_code(3'b000, "enable low, not yet through the synchroniser");
+        3: expect_awake_code(3'b001, "hold after enable fell");
+        4: expect_awake_code(3'b011, "isolate after hold");
+        default: expect_awake_code(3'b111, "asleep after isolate");
+      endcase
+    end
+
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("reset_awake_failures = %0d", reset_awake_failures);
     $finish;
   end
 
