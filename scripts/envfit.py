@@ -22,6 +22,7 @@ TAU_MAX_S = 20e-3
 TAU_START_S = 530e-6
 MIN_ROWS = 10
 MIN_SAMPLES = 6
+MAX_POLES = 12
 
 DESCRIPTION = """\
 Fit the duty-cycled envelope model to a channel_am record and report how far every
@@ -34,15 +35,17 @@ is low. Every rising edge of hold starts a held sample, the mean of OUT over the
 held interval after its first 2 us. A held interval that the record cuts off is
 dropped.
 
-The model drives two real poles in cascade (tau1, tau2) with the static log law of
-the instantaneous input, s = C ln(max(|x|, x_floor)) + D, x in mV. Each pole
-integrates only while the filter is connected and is frozen otherwise: every
-connected grid sample is one step of dt. The state starts at the static level of
-the first connected sample (or is fitted, with --fit-start). A held sample is
-compared with the second pole's state at the instant hold rose. C, D, tau1 and tau2
-are fitted by least squares to every held sample after the first --skip, starting
-from equal poles of 530 us and from the best pair of a coarse scan of 10 us to
-20 ms. err_db is the largest |sample - model| / C in dB over those samples.
+The model drives --poles real poles in cascade (tau1 to tauK) with the static log
+law of the instantaneous input, s = C ln(max(|x|, x_floor)) + D, x in mV. Each
+pole integrates only while the filter is connected and is frozen otherwise: every
+connected grid sample is one step of dt. The states start at the static level of
+the first connected sample (or are fitted, with --fit-start). A held sample is
+compared with the last pole's state at the instant hold rose. C, D and the time
+constants are fitted by least squares to every held sample after the first --skip.
+The fit starts from the best equal poles of a coarse scan of 10 us to 20 ms and
+from the best split into two groups of equal poles, and is polished over every
+time constant. err_db is the largest |sample - model| / C in dB over those samples.
+The time constants are printed in rising order.
 
 gain_200hz is the held-sample gain of the fitted filter alone at the AM frequency:
 a unit sinusoid drives it through the same connected windows, and a sinusoid at the
@@ -149,7 +152,7 @@ def pole(tau, step):
 
 
 class DutyFilter:
-    """Two poles that integrate only on connected samples."""
+    """Poles in cascade that integrate only on connected samples."""
 
     def __init__(self, time, step, connected, holds):
         self.step = step
@@ -181,23 +184,20 @@ class DutyFilter:
         return np.concatenate([[start], response])[self.count]
 
 
-def taus_from(parameters):
-    """Pole pair from their sum and balance (4 tau1 tau2 / sum^2, 1 for a double pole)."""
-    total, balance = parameters
-    root = math.sqrt(max(0.0, 1.0 - balance))
-    taus = (total / 2 * (1 + root), total / 2 * (1 - root))
-    return tuple(min(max(tau, TAU_MIN_S), TAU_MAX_S) for tau in taus)
+def clip_taus(logs):
+    return tuple(sorted(float(np.clip(math.exp(value), TAU_MIN_S, TAU_MAX_S)) for value in logs))
 
 
 def model_basis(model, level, taus, fit_start):
     """Held-sample responses that C, D and the start level scale."""
+    poles = len(taus)
     if not fit_start:
         begin = level[0]
-        response = model.run(level, taus, (begin, begin), begin)
+        response = model.run(level, taus, (begin,) * poles, begin)
         return np.column_stack([model.at_holds(response, begin), np.ones(model.weight.size)])
     columns = []
     for drive, begin in ((level, 0.0), (np.ones_like(level), 0.0), (np.zeros_like(level), 1.0)):
-        columns.append(model.at_holds(model.run(drive, taus, (begin, begin), begin), begin))
+        columns.append(model.at_holds(model.run(drive, taus, (begin,) * poles, begin), begin))
     return np.column_stack(columns)
 
 
@@ -207,42 +207,54 @@ def solve_linear(model, level, samples, judged, taus, fit_start):
     return linear, float(np.sum((basis @ linear - samples[judged]) ** 2))
 
 
-def fit(model, level, samples, judged, fit_start):
-    """C, D, the poles and perhaps the start level, as (linear, taus, predicted, evaluations)."""
-    lower = [1e-4, -10.0, 2 * TAU_MIN_S * 1e3, 1e-4] + [-10.0] * fit_start
-    upper = [10.0, 10.0, 2 * TAU_MAX_S * 1e3, 1.0] + [10.0] * fit_start
-
-    def predict(parameters):
-        taus = taus_from((parameters[2] * 1e-3, parameters[3]))
-        linear = np.concatenate([parameters[:2], parameters[4:]])
-        return model_basis(model, level, taus, fit_start) @ linear
-
-    # scan pole pairs with the linear parameters solved directly
-    # The cost has a second minimum near a double pole with C about halved, so a
-    # single start from equal poles can stop there.
+def scan_starts(model, level, samples, judged, poles, fit_start):
+    """Best equal poles, and best split into two groups of equal poles, of a coarse grid."""
     grid = np.geomspace(TAU_MIN_S, TAU_MAX_S, 25)
-    scanned = []
-    for first in range(grid.size):
-        for second in range(first + 1):
-            taus = (grid[first], grid[second])
-            linear, cost = solve_linear(model, level, samples, judged, taus, fit_start)
-            if linear[0] > 0:
-                scanned.append((cost, taus))
-    starts = [(TAU_START_S, TAU_START_S)]
-    if scanned:
-        starts.append(min(scanned)[1])
+    equal = []
+    for tau in grid:
+        linear, cost = solve_linear(model, level, samples, judged, (tau,) * poles, fit_start)
+        if linear[0] > 0:
+            equal.append((cost, tau))
+    starts = []
+    if equal:
+        tau = min(equal)[1]
+        # spread equal poles a little, because a common time constant has no gradient apart
+        starts.append(tuple(tau * np.geomspace(0.8, 1.25, poles)) if poles > 1 else (tau,))
+    if poles > 1:
+        first = (poles + 1) // 2
+        split = []
+        for high in range(grid.size):
+            for low in range(high):
+                taus = (grid[high],) * first + (grid[low],) * (poles - first)
+                linear, cost = solve_linear(model, level, samples, judged, taus, fit_start)
+                if linear[0] > 0:
+                    split.append((cost, taus))
+        if split:
+            taus = np.array(min(split)[1])
+            starts.append(tuple(taus * np.geomspace(0.9, 1.1, poles)))
+    if not starts:
+        starts.append((TAU_START_S,) * poles)
+    return starts
 
-    # polish every parameter from equal poles and from the scan's best
+
+def fit(model, level, samples, judged, poles, fit_start):
+    """C, D, the poles and perhaps the start level, as (linear, taus, predicted, evaluations)."""
+    lower = np.full(poles, math.log(TAU_MIN_S))
+    upper = np.full(poles, math.log(TAU_MAX_S))
+
+    # fit the time constants with C, D and the start solved directly at every step
+    def residual(logs):
+        basis = model_basis(model, level, clip_taus(logs), fit_start)
+        linear, *_ = np.linalg.lstsq(basis[judged], samples[judged], rcond=None)
+        return (basis @ linear - samples)[judged]
+
     best = None
     evaluations = 0
-    for taus in starts:
-        linear, _ = solve_linear(model, level, samples, judged, taus, fit_start)
-        total = taus[0] + taus[1]
-        start = [linear[0], linear[1], total * 1e3, 4 * taus[0] * taus[1] / total ** 2, *linear[2:]]
-        start = np.clip(start, lower, upper)
+    for taus in scan_starts(model, level, samples, judged, poles, fit_start):
+        start = np.clip(np.log(taus), lower + 1e-9, upper - 1e-9)
         try:
-            result = least_squares(lambda parameters: (samples - predict(parameters))[judged],
-                                   start, bounds=(lower, upper), x_scale="jac", max_nfev=500)
+            result = least_squares(residual, start, bounds=(lower, upper), x_scale=1.0,
+                                   diff_step=1e-4, max_nfev=200 * poles)
         except (ValueError, np.linalg.LinAlgError) as error:
             raise FitError(f"the fit failed: {error}")
         evaluations += result.nfev
@@ -253,23 +265,28 @@ def fit(model, level, samples, judged, fit_start):
         raise FitError(f"the fit did not converge after {evaluations} evaluations "
                        f"({result.message})")
 
-    linear = np.concatenate([best.x[:2], best.x[4:]])
-    taus = taus_from((best.x[2] * 1e-3, best.x[3]))
-    return linear, taus, predict(best.x), evaluations
+    taus = clip_taus(best.x)
+    linear, _ = solve_linear(model, level, samples, judged, taus, fit_start)
+    if linear[0] <= 0:
+        raise FitError(f"the fit found a slope C of {linear[0]:.3g} V, not a positive one")
+    predicted = model_basis(model, level, taus, fit_start) @ linear
+    return linear, taus, predicted, evaluations
 
 
 def held_gain(model, taus, frequency, judged, hold_times):
     """Held-sample gain of the filter alone for a unit sinusoid."""
     phase = 2 * np.pi * frequency
     drive = np.sin(phase * model.time)
-    response = model.at_holds(model.run(drive, taus, (drive[0], drive[0]), drive[0]), drive[0])
+    begin = (drive[0],) * len(taus)
+    response = model.at_holds(model.run(drive, taus, begin, drive[0]), drive[0])
 
-    # fit the sinusoid beside the free responses of both poles
+    # fit the sinusoid beside the free responses of every pole
     columns = [np.sin(phase * hold_times), np.cos(phase * hold_times)]
     silent = np.zeros_like(drive)
-    for start in ((1.0, 0.0), (0.0, 1.0)):
+    for pole in range(len(taus)):
+        start = tuple(float(index == pole) for index in range(len(taus)))
         free = model.run(silent, taus, start, 0.0)
-        columns.append(model.at_holds(free, start[1]))
+        columns.append(model.at_holds(free, start[-1]))
     basis = np.column_stack(columns)[judged]
     solution, *_ = np.linalg.lstsq(basis, response[judged], rcond=None)
     return math.hypot(solution[0], solution[1])
@@ -308,6 +325,22 @@ def plot(path, time, out, model_trace, hold_times, samples, predicted, judged, e
     print(f"envfit: plot written to {path}")
 
 
+def read_carrier(path):
+    """Carrier phase and frequency from the lines "carrier_phase = X" and "carrier_hz = Y"."""
+    values = {}
+    for number, text, fields in data_lines(path):
+        if len(fields) != 3 or fields[1] != "=" or fields[0] not in ("carrier_phase", "carrier_hz"):
+            raise FitError(f"{path}:{number}: garbled line '{text}'")
+        try:
+            values[fields[0]] = float(fields[2])
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number in '{text}'")
+    for name in ("carrier_phase", "carrier_hz"):
+        if name not in values:
+            raise FitError(f"{path}: no {name} line")
+    return values["carrier_phase"], values["carrier_hz"]
+
+
 def check_options(options):
     if not (options.min_mv > 0 and options.max_mv > 0):
         raise FitError("amplitudes must be positive")
@@ -319,6 +352,8 @@ def check_options(options):
         raise FitError("frequencies must be positive")
     if options.skip < 0:
         raise FitError("--skip must not be negative")
+    if not 1 <= options.poles <= MAX_POLES:
+        raise FitError(f"--poles must be from 1 to {MAX_POLES}")
     values = (options.min_mv, options.max_mv, options.x_floor, options.carrier_hz, options.am_hz,
               options.carrier_phase, options.am_phase)
     if not all(math.isfinite(value) for value in values):
@@ -326,6 +361,10 @@ def check_options(options):
 
 
 def envfit(options):
+    if options.carrier_file:
+        options.carrier_phase, options.carrier_hz = read_carrier(options.carrier_file)
+        print(f"envfit: carrier {options.carrier_hz:g} Hz at {options.carrier_phase:g} degrees, "
+              f"from {options.carrier_file}")
     check_options(options)
     time, step, isolate, hold, out = read_record(options.file)
 
@@ -349,14 +388,16 @@ def envfit(options):
     signal, envelope = stimulus(time, options)
     level = np.log(np.maximum(np.abs(signal[connected]), options.x_floor))
     model = DutyFilter(time, step, connected, holds)
-    linear, taus, predicted, evaluations = fit(model, level, samples, judged, options.fit_start)
+    print(f"envfit: fitting {options.poles} poles to {judged.sum()} held samples", flush=True)
+    linear, taus, predicted, evaluations = fit(model, level, samples, judged, options.poles,
+                                               options.fit_start)
     slope, intercept = linear[:2]
     errors = (samples - predicted) / slope * NEPER_DB
     rms = math.sqrt(np.mean(errors[judged] ** 2))
     print(f"envfit: fit converged after {evaluations} evaluations, rms error {rms:.3f} dB")
-    for name, tau in zip(("tau1", "tau2"), taus):
+    for index, tau in enumerate(taus, 1):
         if tau <= TAU_MIN_S * 1.001 or tau >= TAU_MAX_S * 0.999:
-            print(f"envfit: {name} ended at its bound of {tau * 1e6:.0f} us")
+            print(f"envfit: tau{index} ended at its bound of {tau * 1e6:.0f} us")
 
     if options.verbose:
         for index, (moment, sample, value, error) in enumerate(zip(hold_times, samples, predicted,
@@ -371,13 +412,13 @@ def envfit(options):
     figure("samples", float(judged.sum()))
     figure("c_mv_per_db", slope / NEPER_DB * 1000)
     figure("d_v", intercept)
-    figure("tau1_us", taus[0] * 1e6)
-    figure("tau2_us", taus[1] * 1e6)
+    for index, tau in enumerate(taus, 1):
+        figure(f"tau{index}_us", tau * 1e6)
     figure("gain_200hz", gain)
 
     if options.plot:
         begin = linear[2] if options.fit_start else slope * level[0] + intercept
-        response = model.run(slope * level + intercept, taus, (begin, begin), begin)
+        response = model.run(slope * level + intercept, taus, (begin,) * len(taus), begin)
         plot(options.plot, time, out, model.on_grid(response, begin), hold_times, samples,
              predicted, judged, envelope)
 
@@ -394,10 +435,14 @@ def main():
                         help="highest amplitude, mV peak (default 100)")
     parser.add_argument("--carrier-phase", type=float, default=0.0,
                         help="carrier phase at t = 0, degrees (default 0)")
+    parser.add_argument("--carrier-file", metavar="FILE",
+                        help="read carrier_phase and carrier_hz from FILE (the bench writes it)")
     parser.add_argument("--am-phase", type=float, default=0.0,
                         help="AM phase at t = 0, degrees (default 0)")
     parser.add_argument("--x-floor", type=float, default=0.3,
                         help="floor of |x| in the log law, mV (default 0.3)")
+    parser.add_argument("--poles", type=int, default=2,
+                        help="poles of the filter model (default 2)")
     parser.add_argument("--skip", type=int, default=2,
                         help="held samples left out of the fit and the error (default 2)")
     parser.add_argument("--fit-start", action="store_true",

@@ -49,10 +49,11 @@ def sample_errors(result):
             for match in map(SAMPLE.match, result.stdout.splitlines()) if match}
 
 
-def synthesise(frames, end_cut=0, awake=0.0, slope=SLOPE, intercept=INTERCEPT, taus=TAUS):
-    """Record of the model itself, 382 us connected a frame, hold rising as the window ends."""
+def synthesise(frames, end_cut=0, awake=0.0, slope=SLOPE, intercept=INTERCEPT, taus=TAUS,
+               connected_s=CONNECTED):
+    """Record of the model itself, connected_s a frame, hold rising as the window ends."""
     period = round(FRAME / STEP)
-    window = round(CONNECTED / STEP)
+    window = round(connected_s / STEP)
     lead = round(awake / STEP)
     count = lead + frames * period + 1 - end_cut
     moments = np.arange(count) * STEP
@@ -65,8 +66,8 @@ def synthesise(frames, end_cut=0, awake=0.0, slope=SLOPE, intercept=INTERCEPT, t
     drive = slope * np.log(np.maximum(np.abs(envelope * np.sin(2 * np.pi * 1500 * moments)), 0.3)) \
         + intercept
 
-    # step both poles on every connected sample, input linear across each step
-    states = [drive[0], drive[0]]
+    # step every pole on every connected sample, input linear across each step
+    states = [drive[0]] * len(taus)
     previous = drive[0]
     out = np.empty(count)
     for index in range(count):
@@ -79,7 +80,7 @@ def synthesise(frames, end_cut=0, awake=0.0, slope=SLOPE, intercept=INTERCEPT, t
                 before, after = states[pole], state
                 states[pole] = state
             previous = drive[index]
-        out[index] = states[1] if not hold[index] or not hold[index - 1] else out[index - 1]
+        out[index] = states[-1] if not hold[index] or not hold[index - 1] else out[index - 1]
     return moments, connected, hold, out
 
 
@@ -105,16 +106,18 @@ def bump(moments, hold, out, sample, error_db):
     return shifted
 
 
-def steady_gain(taus, frequency=200.0):
-    """Held-sample gain of the duty-cycled pair in steady state, by matrix exponentials."""
-    system = np.array([[-1 / taus[0], 0], [1 / taus[1], -1 / taus[1]]])
-    entry = np.array([1 / taus[0], 0])
+def steady_gain(taus, frequency=200.0, connected_s=CONNECTED):
+    """Held-sample gain of the duty-cycled cascade in steady state, by matrix exponentials."""
+    poles = len(taus)
+    system = np.diag([-1 / tau for tau in taus]) + np.diag([1 / tau for tau in taus[1:]], -1)
+    entry = np.zeros(poles)
+    entry[0] = 1 / taus[0]
     omega = 2 * np.pi * frequency
-    decay = expm(system * CONNECTED)
-    forced = np.linalg.solve(1j * omega * np.eye(2) - system,
-                             (np.exp(1j * omega * CONNECTED) * np.eye(2) - decay) @ entry)
-    state = np.linalg.solve(np.eye(2) - decay * np.exp(-1j * omega * FRAME), forced)
-    return abs(state[1])
+    decay = expm(system * connected_s)
+    forced = np.linalg.solve(1j * omega * np.eye(poles) - system,
+                             (np.exp(1j * omega * connected_s) * np.eye(poles) - decay) @ entry)
+    state = np.linalg.solve(np.eye(poles) - decay * np.exp(-1j * omega * FRAME), forced)
+    return abs(state[-1])
 
 
 @pytest.fixture(scope="module")
@@ -129,6 +132,12 @@ def clean_run(record, tmp_path_factory):
     started = time.monotonic()
     result = run(path, "-v")
     return result, time.monotonic() - started
+
+
+def fitted_taus(found):
+    names = sorted((name for name in found if re.fullmatch(r"tau\d+_us", name)),
+                   key=lambda name: int(name[3:-3]))
+    return [found[name] * 1e-6 for name in names]
 
 
 def test_recovers_model(clean_run):
@@ -164,6 +173,56 @@ def test_split_poles_after_long_wake(tmp_path):
     assert fitted[1] == pytest.approx(taus[1] * 1e6, rel=0.1)
 
 
+# three distinct poles over one ripple period a frame, as the window sequencer connects them
+THREE = (60e-6, 120e-6, 240e-6)
+WINDOW = 333e-6
+
+
+@pytest.fixture(scope="module")
+def three_pole_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("three")
+    path = write_record(folder / "am.txt", *synthesise(16, taus=THREE, connected_s=WINDOW))
+    return figures(run(path, "--poles", 3))
+
+
+def test_recovers_three_poles(three_pole_run):
+    found = three_pole_run
+    assert found["err_db"] < 0.02
+    assert found["c_mv_per_db"] == pytest.approx(SLOPE / NEPER_DB * 1000, rel=0.02)
+    assert fitted_taus(found) == pytest.approx(THREE, rel=0.1)
+    assert found["gain_200hz"] == pytest.approx(steady_gain(THREE, connected_s=WINDOW), rel=0.02)
+
+
+# the middle pole twice as slow must come back as such, with its lower gain
+def test_one_pole_off_by_two(three_pole_run, tmp_path):
+    slower = (THREE[0], 2 * THREE[1], THREE[2])
+    path = write_record(tmp_path / "am.txt", *synthesise(16, taus=slower, connected_s=WINDOW))
+    found = figures(run(path, "--poles", 3))
+    assert fitted_taus(found) == pytest.approx(sorted(slower), rel=0.1)
+    assert fitted_taus(found) != pytest.approx(fitted_taus(three_pole_run), rel=0.3)
+    assert found["gain_200hz"] == pytest.approx(steady_gain(slower, connected_s=WINDOW), rel=0.02)
+    assert found["gain_200hz"] < three_pole_run["gain_200hz"] - 0.02
+
+
+# eight equal poles near 2.1 kHz, the shape of the built filter
+def test_eight_poles(tmp_path):
+    taus = (76e-6,) * 8
+    path = write_record(tmp_path / "am.txt", *synthesise(16, taus=taus, connected_s=WINDOW))
+    started = time.monotonic()
+    found = figures(run(path, "--poles", 8))
+    assert time.monotonic() - started < 30
+    assert found["err_db"] < 0.05
+    assert len(fitted_taus(found)) == 8
+    assert found["gain_200hz"] == pytest.approx(steady_gain(taus, connected_s=WINDOW), rel=0.02)
+
+
+# a two-pole model of a three-pole record misses, so the pole count matters
+def test_too_few_poles_show(tmp_path):
+    path = write_record(tmp_path / "am.txt", *synthesise(16, taus=THREE, connected_s=WINDOW))
+    found = figures(run(path, "--poles", 1))
+    assert found["err_db"] > 0.05
+
+
 # one pole alone gives a different gain, so a lost pole shows
 def test_gain_reference_is_two_poles():
     assert steady_gain(TAUS) < 0.9 * steady_gain((TAUS[0], 1e-9))
@@ -197,6 +256,35 @@ def test_worst_of_two(record, tmp_path, larger_first):
     judged = {index: error for index, error in errors.items() if index >= 2}
     assert max(judged, key=lambda index: abs(judged[index])) == worst
     assert found["err_db"] == pytest.approx(abs(errors[worst]), abs=0.006)
+
+
+def test_carrier_file(record, tmp_path):
+    path = write_record(tmp_path / "am.txt", *record)
+    carrier = tmp_path / "carrier.txt"
+    carrier.write_text("carrier_phase = 0\ncarrier_hz = 1500\n")
+    assert figures(run(path, "--carrier-file", carrier))["err_db"] < 0.02
+
+    # a wrong carrier read from the file must show in the fit
+    carrier.write_text("carrier_phase = 30\ncarrier_hz = 1500\n")
+    assert figures(run(path, "--carrier-file", carrier))["err_db"] > 0.1
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("carrier_phase = 0\n", "no carrier_hz"),
+    ("carrier_phase = 0\ncarrier_hz = fast\n", "not a number"),
+    ("carrier_phase 0\ncarrier_hz = 1500\n", "garbled"),
+])
+def test_bad_carrier_file(record, tmp_path, text, words):
+    path = write_record(tmp_path / "am.txt", *(column[:600] for column in record))
+    carrier = tmp_path / "carrier.txt"
+    carrier.write_text(text)
+    expect_failure(run(path, "--carrier-file", carrier), words)
+
+
+def test_missing_carrier_file(record, tmp_path):
+    path = write_record(tmp_path / "am.txt", *(column[:600] for column in record))
+    expect_failure(run(path, "--carrier-file", tmp_path / "absent.txt"), "no such file")
 
 
 def test_header_and_plot(record, tmp_path):
@@ -255,7 +343,8 @@ def test_isolate_stuck(record, tmp_path):
     expect_failure(run(path), "isolate never switches")
 
 
-@pytest.mark.parametrize("option, words", [("--min-mv=0", "positive"), ("--max-mv=-5", "positive")])
+@pytest.mark.parametrize("option, words", [("--min-mv=0", "positive"), ("--max-mv=-5", "positive"),
+                                           ("--poles=0", "--poles"), ("--poles=40", "--poles")])
 def test_bad_amplitude(record, tmp_path, option, words):
     path = write_record(tmp_path / "am.txt", *(column[:600] for column in record))
     expect_failure(run(path, option), words)
