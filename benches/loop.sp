@@ -1,6 +1,9 @@
 * loop: offset-loop gain, broken at the sense input
 
-.include ../cells/la_core.spice
+* The stages and the loop are included here, not through la_core, because la_core is simulated
+* from its extraction, which holds no la_stage or offset_loop to instantiate.
+.include ../cells/la_stage.spice
+.include ../cells/offset_loop.spice
 
 * Five stages and the offset loop wired as in la_core. The loop is broken where O5 enters the
 * transconductor: its input is a gate, so the returned voltage is the loop gain. The inductors

@@ -40,13 +40,4 @@ XM3 BP ISOLATEB INP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.
 XM4 BP ISOLATE INP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM5 BN ISOLATEB INN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM6 BN ISOLATE INN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-C1 O5P VSS 5f
-C2 O5N VSS 5f
-C3 VCM VSS 5f
-C4 BP VSS 3f
-C5 BN VSS 3f
-C6 VT VSS 2f
-C7 VR VSS 2f
 .ends la_core

@@ -16,10 +16,4 @@ XM3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W={tail_w} L=4 ad={tail_w*0.29} as=
 XR1 OUTN CM VSS sky130_fd_pr__res_high_po W=0.35 L={load_l}
 XR2 OUTP CM VSS sky130_fd_pr__res_high_po W=0.35 L={load_l}
 XR3 CM VDDA VSS sky130_fd_pr__res_high_po W=0.35 L={cm_l}
-
-* wire loads
-C1 OUTP VSS 5f
-C2 OUTN VSS 5f
-C3 TAIL VSS 3f
-C4 CM VSS 3f
 .ends la_stage

@@ -59,20 +59,4 @@ XR1 AS1 AS2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=310
 * aux half tails, 0.1 uA each; large area because their flicker noise lands straight on O2
 XM21 AS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM22 AS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-C1 DA VSS 3f
-C2 DB VSS 3f
-C3 X VSS 5f
-C4 NB VSS 2f
-C11 XA1 VSS 1f
-C12 XA2 VSS 1f
-C13 NB1 VSS 1f
-C14 NB2 VSS 1f
-C5 REF VSS 3f
-C9 RP VSS 2f
-C10 RM VSS 2f
-C6 ST VSS 2f
-C7 AS1 VSS 2f
-C8 AS2 VSS 2f
 .ends offset_loop
