@@ -5,7 +5,8 @@
 // Pack the ports into one vector each way, because d_cosim maps pins by vector position
 module wake_sequencer_cosim #(
     parameter int N_SETTLE = 16,
-    parameter int N_WINDOW = 333
+    parameter int N_WINDOW = 333,
+    parameter int N_HANDOVER = 1024
 ) (
     input  logic [2:0] din,
     output logic [2:0] dout
@@ -13,7 +14,8 @@ module wake_sequencer_cosim #(
 
   wake_sequencer #(
       .N_SETTLE(N_SETTLE),
-      .N_WINDOW(N_WINDOW)
+      .N_WINDOW(N_WINDOW),
+      .N_HANDOVER(N_HANDOVER)
   ) sequencer (
       .clk    (din[0]),
       .rst_n  (din[1]),

@@ -5,6 +5,7 @@
 module channel_model #(
     parameter int N_SETTLE = 16,
     parameter int N_WINDOW = 333,
+    parameter int N_HANDOVER = 1024,
     parameter realtime CLOCK_PERIOD = 1000
 ) (
     input logic clk,
@@ -17,6 +18,8 @@ module channel_model #(
 
   typedef enum int {
     AWAKE,
+    WAITING,
+    COUNTING,
     WINDOW,
     HOLD,
     ISOLATE,
@@ -44,7 +47,10 @@ module channel_model #(
   // Channel state
   phase_t phase = UNKNOWN;
   int settle_clocks = 0;
+  int waiting_clocks = 0;
+  int counting_clocks = 0;
   int window_clocks = 0;
+  bit first_window = 1'b0;
   int awake_clocks = 0;
   int bias_clocks = -1;
   bit armed = 1'b0;
@@ -71,10 +77,14 @@ module channel_model #(
   realtime pin_rise_time = 0;
   bit wake_clean = 1'b0;
   bit window_clean = 1'b0;
+  bit handover_clean = 1'b0;
   int latency_min = 0, latency_max = 0;
   realtime wake_time_min = 0, wake_time_max = 0;
   int end_min = 0, end_max = 0;
   realtime end_time_min = 0, end_time_max = 0;
+  int handover_latency_min = 0, handover_latency_max = 0;
+  int first_end_min = 0, first_end_max = 0;
+  realtime first_end_time_min = 0, first_end_time_max = 0;
 
   // Coverage
   int wakes = 0;
@@ -85,6 +95,14 @@ module channel_model #(
   int clean_window_ends = 0;
   int window_falls = 0;
   int awake_falls = 0;
+  int handovers = 0;
+  int clean_handovers = 0;
+  int clean_first_ends = 0;
+  int counting_falls = 0;
+  int first_window_falls = 0;
+  int handover_timeouts = 0;
+  int timeout_ties = 0;
+  int short_high_waiting = 0;
   int long_awakes = 0;
   int falls_in_hold = 0;
   int falls_in_isolate = 0;
@@ -100,7 +118,7 @@ module channel_model #(
 
   function automatic logic [2:0] code_of(input phase_t value);
     case (value)
-      AWAKE, WINDOW: return 3'b000;
+      AWAKE, WAITING, COUNTING, WINDOW: return 3'b000;
       HOLD: return 3'b001;
       ISOLATE, SETTLE: return 3'b011;
       ASLEEP: return 3'b111;
@@ -108,10 +126,14 @@ module channel_model #(
     endcase
   endfunction
 
-  // Tell the window from the awake state, and isolate from settle, by where the channel came from
+  // Tell the connected phases apart, and isolate from settle, by where the channel came from
   function automatic phase_t decode(input logic [2:0] code, input phase_t previous);
     case (code)
-      3'b000: if (previous == SETTLE || previous == WINDOW) return WINDOW; else return AWAKE;
+      3'b000: begin
+        if (previous == SETTLE || previous == WINDOW) return WINDOW;
+        if (previous == WAITING || previous == COUNTING) return previous;
+        return AWAKE;
+      end
       3'b001: return HOLD;
       3'b111: return ASLEEP;
       3'b011: if (previous == ASLEEP || previous == SETTLE) return SETTLE; else return ISOLATE;
@@ -122,7 +144,17 @@ module channel_model #(
   function automatic phase_t expect_next(input phase_t previous, input logic synced,
                                          input bit was_armed);
     case (previous)
-      AWAKE: if (synced) return AWAKE; else return HOLD;
+      AWAKE: if (synced) return AWAKE; else return WAITING;
+      WAITING: begin
+        if (synced) return COUNTING;
+        if (waiting_clocks >= N_HANDOVER) return HOLD;
+        return WAITING;
+      end
+      COUNTING: begin
+        if (!synced) return HOLD;
+        if (counting_clocks >= N_SETTLE) return WINDOW;
+        return COUNTING;
+      end
       WINDOW: begin
         if (!synced || window_clocks >= N_WINDOW) return HOLD;
         return WINDOW;
@@ -139,14 +171,20 @@ module channel_model #(
     endcase
   endfunction
 
+  // Pick a string without the ternary operator, which pads the shorter literal in Icarus
+  function automatic string pick(input bit flag, input string chosen, input string other);
+    if (flag) return chosen;
+    return other;
+  endfunction
+
   function automatic string show(input logic [2:0] code);
     return $sformatf("sleep %b isolate %b hold %b", code[2], code[1], code[0]);
   endfunction
 
   task automatic fail(input string message);
     failures++;
-    $display("seq_bench: FAIL N_SETTLE=%0d N_WINDOW=%0d at %0.3f us: %s", N_SETTLE, N_WINDOW,
-             $realtime / 1000.0, message);
+    $display("seq_bench: FAIL N_SETTLE=%0d N_WINDOW=%0d N_HANDOVER=%0d at %0.3f us: %s", N_SETTLE,
+             N_WINDOW, N_HANDOVER, $realtime / 1000.0, message);
   endtask
 
   task automatic check(input int rule, input bit bad, input string message);
@@ -191,6 +229,7 @@ module channel_model #(
     // Count pulses shorter than two clocks by the phase they began in
     if (rst_n && $realtime - pin_change_time < 2 * CLOCK_PERIOD) begin
       if (!enable && pin_change_phase == ASLEEP && pin_change_armed) short_high_armed++;
+      if (!enable && pin_change_phase == WAITING) short_high_waiting++;
       if (enable && pin_change_phase == WINDOW) short_low_window++;
     end
     pin_change_time = $realtime;
@@ -222,6 +261,7 @@ module channel_model #(
     logic synced;
     phase_t expected, previous;
     bit was_armed;
+    int waited;
     code = {sleep, isolate, hold};
     synced = samples[2];
     previous = phase;
@@ -230,7 +270,10 @@ module channel_model #(
       // Reset is the channel's settled operating point, so the bias counts as settled
       previous = AWAKE;
       settle_clocks = 0;
+      waiting_clocks = 0;
+      counting_clocks = 0;
       window_clocks = 0;
+      first_window = 1'b0;
       awake_clocks = 0;
       bias_clocks = N_SETTLE;
       armed = 1'b0;
@@ -256,7 +299,7 @@ module channel_model #(
       check(IllegalCode, 1'b0, "");
       if (expected != UNKNOWN && code != code_of(expected)) begin
         fail($sformatf("after %s with synchronised enable %b%s, expected %s, saw %s",
-                       previous.name(), synced, was_armed ? " (armed)" : "", expected.name(),
+                       previous.name(), synced, pick(was_armed, " (armed)", ""), expected.name(),
                        show(code)));
         phase = decode(code, previous);
       end else begin
@@ -288,11 +331,14 @@ module channel_model #(
     if (rst_n && pulse_clocks == HeldClocks && pulse_windows == 1) held_pulses++;
 
     // Update the clock counts and arming
+    waited = waiting_clocks;
     settle_clocks = (phase == SETTLE) ? settle_clocks + 1 : 0;
+    waiting_clocks = (phase == WAITING) ? waiting_clocks + 1 : 0;
+    counting_clocks = (phase == COUNTING) ? counting_clocks + 1 : 0;
     window_clocks = (phase == WINDOW) ? window_clocks + 1 : 0;
     awake_clocks = (rst_n && phase == AWAKE) ? awake_clocks + 1 : 0;
     if (!synced) armed = 1'b1;
-    else if (previous == SETTLE && phase == WINDOW) armed = 1'b0;
+    else if ((previous == SETTLE || previous == COUNTING) && phase == WINDOW) armed = 1'b0;
 
     // Update the bias, envelope and output state
     if (sleep !== 1'b0) bias_clocks = -1;
@@ -316,37 +362,53 @@ module channel_model #(
       if (previous == SETTLE && phase == WINDOW) wakes++;
       if (previous == SETTLE && phase == ASLEEP) settle_aborts++;
       if (previous == ISOLATE && phase == ASLEEP) descents++;
-      if (previous == AWAKE && phase == HOLD) awake_falls++;
+      if (previous == AWAKE && phase == WAITING) awake_falls++;
+      if (previous == COUNTING && phase == WINDOW) handovers++;
+      if (previous == COUNTING && phase == HOLD) counting_falls++;
+      if (previous == WAITING && phase == HOLD) handover_timeouts++;
+      if (previous == WAITING && phase == COUNTING && waited == N_HANDOVER) timeout_ties++;
       if (previous == WINDOW && phase == HOLD) begin
         if (synced) full_windows++;
         else window_falls++;
+        if (!synced && first_window) first_window_falls++;
       end
       if (previous == ASLEEP && !synced && !was_armed && timed_out)
         disarmed_sleeps++;
     end
-    if (phase == SETTLE || phase == WINDOW || phase == AWAKE) timed_out = 1'b0;
+    if (previous == COUNTING && phase == WINDOW) first_window = 1'b1;
+    else if (phase != WINDOW) first_window = 1'b0;
+    if (code_of(phase) == 3'b000 || phase == SETTLE) timed_out = 1'b0;
     else if (previous == WINDOW && phase == HOLD && synced) timed_out = 1'b1;
     if (awake_clocks == LongAwakeClocks) long_awakes++;
 
-    // Check the wake latency when enable rose on an asleep channel and stayed high
-    if (rst_n && rise_edge >= 0 && edges == rise_edge + 1 && phase != ASLEEP) wake_clean = 1'b0;
-    // A wake is clean only once the channel was seen asleep at the edge after the first high
-    // sample; a settle that ends sooner belongs to an earlier rise (a low sample still in the
-    // synchroniser), and is left to the clock-by-clock check above.
-    if (rst_n && !reset_seen && previous == SETTLE && phase == WINDOW && wake_clean &&
-        edges >= rise_edge + 2) begin
+    // Check the wake latency when enable rose on an asleep or waiting channel and stayed high
+    if (rst_n && rise_edge >= 0 && edges == rise_edge + 1) begin
+      handover_clean = (phase == WAITING);
+      if (phase != ASLEEP && phase != WAITING) wake_clean = 1'b0;
+    end
+    // A wake is clean only once the channel was seen asleep or waiting at the edge after the
+    // first high sample. A settle that ends sooner belongs to an earlier rise (a low sample
+    // still in the synchroniser), and is left to the clock-by-clock check above.
+    if (rst_n && !reset_seen && (previous == SETTLE || previous == COUNTING) && phase == WINDOW &&
+        wake_clean && edges >= rise_edge + 2) begin
       int latency;
       realtime wake_time;
       latency = edges - rise_edge;
       wake_time = edge_time - rise_time;
       if (latency != N_SETTLE + 2)
-        fail($sformatf("track began %0d clocks after the first high enable sample, expected %0d",
-                       latency, N_SETTLE + 2));
-      if (clean_wakes == 0 || latency < latency_min) latency_min = latency;
-      if (clean_wakes == 0 || latency > latency_max) latency_max = latency;
-      if (clean_wakes == 0 || wake_time < wake_time_min) wake_time_min = wake_time;
-      if (clean_wakes == 0 || wake_time > wake_time_max) wake_time_max = wake_time;
-      clean_wakes++;
+        fail($sformatf("track began %0d clocks after the first high enable sample%s, expected %0d",
+                       latency, pick(handover_clean, " after reset", ""), N_SETTLE + 2));
+      if (handover_clean) begin
+        if (clean_handovers == 0 || latency < handover_latency_min) handover_latency_min = latency;
+        if (clean_handovers == 0 || latency > handover_latency_max) handover_latency_max = latency;
+        clean_handovers++;
+      end else begin
+        if (clean_wakes == 0 || latency < latency_min) latency_min = latency;
+        if (clean_wakes == 0 || latency > latency_max) latency_max = latency;
+        if (clean_wakes == 0 || wake_time < wake_time_min) wake_time_min = wake_time;
+        if (clean_wakes == 0 || wake_time > wake_time_max) wake_time_max = wake_time;
+        clean_wakes++;
+      end
       wake_clean = 1'b0;
       window_clean = 1'b1;
     end
@@ -358,13 +420,22 @@ module channel_model #(
       latency = edges - rise_edge;
       end_time = edge_time - rise_time;
       if (latency != WakeClocks)
-        fail($sformatf("window ended %0d clocks after the first high enable sample, expected %0d",
-                       latency, WakeClocks));
-      if (clean_window_ends == 0 || latency < end_min) end_min = latency;
-      if (clean_window_ends == 0 || latency > end_max) end_max = latency;
-      if (clean_window_ends == 0 || end_time < end_time_min) end_time_min = end_time;
-      if (clean_window_ends == 0 || end_time > end_time_max) end_time_max = end_time;
-      clean_window_ends++;
+        fail($sformatf("%s ended %0d clocks after the first high enable sample, expected %0d",
+                       pick(handover_clean, "first window after reset", "window"), latency,
+                       WakeClocks));
+      if (handover_clean) begin
+        if (clean_first_ends == 0 || latency < first_end_min) first_end_min = latency;
+        if (clean_first_ends == 0 || latency > first_end_max) first_end_max = latency;
+        if (clean_first_ends == 0 || end_time < first_end_time_min) first_end_time_min = end_time;
+        if (clean_first_ends == 0 || end_time > first_end_time_max) first_end_time_max = end_time;
+        clean_first_ends++;
+      end else begin
+        if (clean_window_ends == 0 || latency < end_min) end_min = latency;
+        if (clean_window_ends == 0 || latency > end_max) end_max = latency;
+        if (clean_window_ends == 0 || end_time < end_time_min) end_time_min = end_time;
+        if (clean_window_ends == 0 || end_time > end_time_max) end_time_max = end_time;
+        clean_window_ends++;
+      end
     end
     if (phase != WINDOW) window_clean = 1'b0;
 
@@ -375,11 +446,16 @@ module channel_model #(
   // Report coverage, and fail on any case that the stimulus never reached
   task automatic summarize();
     string name;
-    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d:", N_SETTLE, N_WINDOW);
+    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d N_HANDOVER=%0d:", N_SETTLE, N_WINDOW,
+                     N_HANDOVER);
     $display("%s %0d wakes, %0d full windows, %0d descents, %0d settle aborts", name, wakes,
              full_windows, descents, settle_aborts);
     $display("%s enable fell %0d times in the window, %0d in the awake state after reset", name,
              window_falls, awake_falls);
+    $display("%s %0d handovers through waiting and counting, %0d waits timed out, %0d rises on the time-out clock",
+             name, handovers, handover_timeouts, timeout_ties);
+    $display("%s enable fell %0d times while counting and %0d times in the first window after reset",
+             name, counting_falls, first_window_falls);
     $display("%s enable fell %0d times in hold and %0d times in isolate after a full window", name,
              falls_in_hold, falls_in_isolate);
     $display("%s enable rose %0d times in hold and %0d times in isolate", name, rises_in_hold,
@@ -390,16 +466,21 @@ module channel_model #(
              LongAwakeClocks);
     $display("%s %0d enable pulses of one clock, %0d missed by every edge", name, sampled_glitches,
              missed_glitches);
-    $display("%s pulses under two clocks: %0d high while asleep and armed, %0d low in the window",
-             name, short_high_armed, short_low_window);
-    $display("%s resets in awake %0d, window %0d, hold %0d, isolate %0d, asleep %0d, settle %0d",
-             name, resets_in[AWAKE], resets_in[WINDOW], resets_in[HOLD], resets_in[ISOLATE],
-             resets_in[ASLEEP], resets_in[SETTLE]);
+    $display("%s pulses under two clocks: %0d high while asleep and armed, %0d high while waiting, %0d low in the window",
+             name, short_high_armed, short_high_waiting, short_low_window);
+    $display("%s resets in awake %0d, waiting %0d, counting %0d, window %0d, hold %0d, isolate %0d, asleep %0d, settle %0d",
+             name, resets_in[AWAKE], resets_in[WAITING], resets_in[COUNTING], resets_in[WINDOW],
+             resets_in[HOLD], resets_in[ISOLATE], resets_in[ASLEEP], resets_in[SETTLE]);
     $display("%s %0d clean wakes, track %0d to %0d clocks after the first sample, %0.1f to %0.1f us after enable",
              name, clean_wakes, latency_min, latency_max, wake_time_min / 1000.0,
              wake_time_max / 1000.0);
     $display("%s %0d clean window ends, %0d to %0d clocks after the first sample, %0.1f to %0.1f us after enable",
              name, clean_window_ends, end_min, end_max, end_time_min / 1000.0, end_time_max / 1000.0);
+    $display("%s %0d clean handovers, track %0d to %0d clocks after the first sample", name,
+             clean_handovers, handover_latency_min, handover_latency_max);
+    $display("%s %0d clean first windows after reset, end %0d to %0d clocks after the first sample, %0.1f to %0.1f us after enable",
+             name, clean_first_ends, first_end_min, first_end_max, first_end_time_min / 1000.0,
+             first_end_time_max / 1000.0);
 
     if (wakes == 0) fail("no wake");
     if (clean_wakes == 0) fail("no wake with a measured latency");
@@ -409,6 +490,17 @@ module channel_model #(
     if (settle_aborts == 0) fail("no enable fall during settle");
     if (window_falls == 0) fail("no enable fall during the window");
     if (awake_falls == 0) fail("no enable fall in the awake state after reset");
+    if (handovers == 0) fail("no handover through waiting and counting");
+    if (clean_handovers == 0) fail("no handover with a measured latency");
+    if (clean_first_ends == 0) fail("no first window end after reset with a measured latency");
+    if (clean_first_ends != 0 && clean_window_ends != 0 &&
+        (first_end_min != end_min || first_end_max != end_max))
+      fail("the first window after reset ends at another latency than the later windows");
+    if (handover_timeouts == 0) fail("no wait timed out after reset");
+    if (timeout_ties == 0) fail("no enable rise on the time-out clock");
+    if (counting_falls == 0) fail("no enable fall while counting after reset");
+    if (first_window_falls == 0) fail("no enable fall in the first window after reset");
+    if (short_high_waiting == 0) fail("no short high enable pulse while waiting");
     if (falls_in_hold == 0) fail("no enable fall during hold after a full window");
     if (falls_in_isolate == 0) fail("no enable fall during isolate after a full window");
     if (rises_in_hold == 0) fail("no enable rise during hold");
@@ -420,7 +512,7 @@ module channel_model #(
     if (missed_glitches == 0) fail("no enable pulse between edges");
     if (short_high_armed == 0) fail("no short high enable pulse while asleep and armed");
     if (short_low_window == 0) fail("no short low enable pulse in the window");
-    for (int p = AWAKE; p <= SETTLE; p++) begin
+    for (int p = AWAKE; p < UNKNOWN; p++) begin
       phase_t value = phase_t'(p);
       if (resets_in[p] == 0) fail($sformatf("no reset in %s", value.name()));
     end

@@ -5,6 +5,7 @@
 module sequencer_case #(
     parameter int N_SETTLE = 16,
     parameter int N_WINDOW = 333,
+    parameter int N_HANDOVER = 1024,
     parameter int SEED = 1
 );
 
@@ -12,9 +13,12 @@ module sequencer_case #(
   localparam int FrameHigh = 400_000;
   localparam int FrameLow = 600_000;
   localparam int Frames = 8;
+  localparam int ResetFrames = 4;
   localparam int HeldFrames = 3;
   localparam int RandomSegments = 2500;
-  localparam int PhaseTimeout = 2000;
+  localparam int PhaseTimeout = (N_HANDOVER + 100 > 2000) ? N_HANDOVER + 100 : 2000;
+  localparam int WakeClocks = N_SETTLE + 2 + N_WINDOW;
+  localparam int WaitSpan = (N_HANDOVER > 100) ? 50 : N_HANDOVER / 2;
   localparam int LongAwake = N_SETTLE + N_WINDOW + 20;
   localparam int LongLevel = (2 * (N_SETTLE + N_WINDOW + 2) > 600) ? 2 * (N_SETTLE + N_WINDOW + 2) : 600;
 
@@ -29,12 +33,15 @@ module sequencer_case #(
   logic sleep, isolate, hold;
   int seed = SEED;
   bit done = 1'b0;
+  int reset_frames = 0;
+  int handover_frames = 0;
 
   always #(Period / 2) clk = ~clk;
 
   wake_sequencer #(
       .N_SETTLE(N_SETTLE),
-      .N_WINDOW(N_WINDOW)
+      .N_WINDOW(N_WINDOW),
+      .N_HANDOVER(N_HANDOVER)
   ) dut (
       .clk    (clk),
       .rst_n  (rst_n),
@@ -47,6 +54,7 @@ module sequencer_case #(
   channel_model #(
       .N_SETTLE(N_SETTLE),
       .N_WINDOW(N_WINDOW),
+      .N_HANDOVER(N_HANDOVER),
       .CLOCK_PERIOD(Period)
   ) model (
       .clk    (clk),
@@ -142,6 +150,31 @@ module sequencer_case #(
     enable = ~enable;
   endtask
 
+  // Run one frame from a point clear of the clock edges
+  // The window must end WakeClocks after the first high sample whether the channel was asleep
+  // or waiting after reset, and the channel must sleep well before enable falls.
+  task automatic run_frame(input string where);
+    enable = 1'b1;
+    #(WakeClocks * Period);
+    expect_code(RunCode, {"window end of ", where});
+    #(Period);
+    expect_code(HoldCode, {"hold in ", where});
+    #(2 * Period);
+    expect_code(AsleepCode, {"sleep in ", where});
+    #(FrameHigh - (WakeClocks + 3) * Period);
+    enable = 1'b0;
+    #(FrameLow);
+  endtask
+
+  // Bring the channel out of reset with enable high, then drop enable so that it waits
+  // Enable is through the synchroniser when this returns, on the first clock of the wait.
+  task automatic go_waiting();
+    pulse_reset(draw(1, 3), 1'b1);
+    wait_clocks(draw(2, 20));
+    set_enable(1'b0);
+    wait_clocks(3);
+  endtask
+
   task automatic pulse_reset(input int clocks, input logic level, input bit here = 1'b0);
     // here: assert reset within the current clock (call at a falling edge, after wait_code),
     // so that it lands in a phase that lasts one clock
@@ -157,25 +190,41 @@ module sequencer_case #(
 
   initial begin
     string name;
-    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d:", N_SETTLE, N_WINDOW);
+    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d N_HANDOVER=%0d:", N_SETTLE, N_WINDOW,
+                     N_HANDOVER);
 
-    // Release reset with enable low
+    // Release reset with enable low, and let the wait time out
     #(3 * Period + 300);
     rst_n = 1'b1;
     wait_code(AsleepCode);
 
     // Run frames at the real timing
-    // The window must end and the channel sleep well before enable falls.
     $display("%s %0d frames of 1 ms, enable high 400 us", name, Frames);
     @(posedge clk);
     #(300);
-    repeat (Frames) begin
+    repeat (Frames) run_frame("a frame");
+
+    // Reset partway into a frame with enable high, then run frames
+    // The awake state ends as enable falls 400 us into the frame, and the first window must
+    // end at the same point of its frame as every later one.
+    $display("%s %0d resets with enable high, each followed by %0d frames", name, ResetFrames,
+             Frames / 2);
+    repeat (ResetFrames) begin
+      int delay, first_ends;
+      delay = draw(1, 300) * Period;
       enable = 1'b1;
-      #(FrameHigh - Period);
-      expect_code(AsleepCode, "end of the enable pulse");
-      #(Period);
+      #(delay);
+      rst_n = 1'b0;
+      #(3 * Period);
+      rst_n = 1'b1;
+      #(FrameHigh - delay - 3 * Period);
       enable = 1'b0;
       #(FrameLow);
+      first_ends = model.clean_first_ends;
+      run_frame("the first frame after reset");
+      reset_frames++;
+      if (model.clean_first_ends > first_ends) handover_frames++;
+      repeat (Frames / 2 - 1) run_frame("a frame after reset");
     end
 
     // Hold enable high across several frames
@@ -300,6 +349,71 @@ module sequencer_case #(
       pulse_reset(draw(1, 3), 1'(release_level));
     end
 
+    // Raise enable after short, random and near time-out waits
+    // A wait of N_HANDOVER - 4 clocks here puts the first high sample on the last clock of
+    // the wait, where the rise must win.
+    $display("%s enable rising after a wait", name);
+    for (int clocks = 0; clocks <= 2; clocks++) begin
+      go_waiting();
+      wait_clocks(clocks);
+      set_enable(1'b1);
+      wait_code(HoldCode);
+    end
+    repeat (3) begin
+      go_waiting();
+      wait_clocks(draw(3, N_HANDOVER - 5));
+      set_enable(1'b1);
+      wait_code(HoldCode);
+    end
+    for (int clocks = N_HANDOVER - 6; clocks <= N_HANDOVER + 1; clocks++) begin
+      go_waiting();
+      wait_clocks(clocks);
+      set_enable(1'b1);
+      wait_code(HoldCode);
+    end
+
+    // Drop enable at every clock of the count after reset and near both ends of the window
+    $display("%s enable falling while counting and in the first window", name);
+    for (int clocks = 0; clocks <= N_SETTLE + 3; clocks++) begin
+      go_waiting();
+      set_enable(1'b1);
+      wait_clocks(clocks);
+      set_enable(1'b0);
+      wait_code(AsleepCode);
+    end
+    for (int step = 0; step < 9; step++) begin
+      int clocks;
+      if (step < 3) clocks = N_SETTLE + 3 + step;
+      else if (step < 6) clocks = N_SETTLE + draw(6, N_WINDOW - 4);
+      else clocks = N_SETTLE + N_WINDOW - 9 + step;
+      go_waiting();
+      set_enable(1'b1);
+      wait_clocks(clocks);
+      set_enable(1'b0);
+      wait_code(AsleepCode);
+    end
+
+    // Pulse enable high for under two clocks while waiting
+    $display("%s short enable pulses while waiting", name);
+    repeat (8) begin
+      go_waiting();
+      wait_clocks(draw(0, WaitSpan));
+      pulse_enable(draw(20, 2 * Period - 20));
+      wait_code(AsleepCode);
+    end
+
+    // Reset while waiting and while counting
+    $display("%s reset while waiting and while counting", name);
+    for (int release_level = 0; release_level <= 1; release_level++) begin
+      go_waiting();
+      wait_clocks(draw(0, WaitSpan));
+      pulse_reset(draw(1, 3), 1'(release_level));
+      go_waiting();
+      set_enable(1'b1);
+      wait_clocks(draw(3, N_SETTLE));
+      pulse_reset(draw(1, 3), 1'(release_level));
+    end
+
     // Keep the channel awake after a reset released with enable high
     $display("%s reset released with enable high", name);
     repeat (2) begin
@@ -338,6 +452,18 @@ module sequencer_case #(
     done = 1'b1;
   end
 
+  task automatic summarize();
+    string name;
+    name = $sformatf("seq_bench: N_SETTLE=%0d N_WINDOW=%0d N_HANDOVER=%0d:", N_SETTLE, N_WINDOW,
+                     N_HANDOVER);
+    $display("%s %0d first frames after reset at the real timing, %0d of them handed over", name,
+             reset_frames, handover_frames);
+    if (reset_frames == 0) model.fail("no frame after reset at the real timing");
+    if (N_HANDOVER * Period > FrameLow && handover_frames == 0)
+      model.fail("no frame after reset handed over at the real timing");
+    model.summarize();
+  endtask
+
 endmodule
 
 module seq_bench_tb;
@@ -347,19 +473,22 @@ module seq_bench_tb;
   sequencer_case #(
       .N_SETTLE(16),
       .N_WINDOW(333),
+      .N_HANDOVER(1024),
       .SEED(16)
   ) settle16 ();
 
   sequencer_case #(
       .N_SETTLE(11),
       .N_WINDOW(333),
+      .N_HANDOVER(1024),
       .SEED(11)
   ) settle11 ();
 
-  // Short window, so that the random segments cross many window ends
+  // Short window and wait, so that the random segments cross many window ends and time-outs
   sequencer_case #(
       .N_SETTLE(16),
       .N_WINDOW(20),
+      .N_HANDOVER(40),
       .SEED(20)
   ) window20 ();
 
@@ -373,12 +502,12 @@ module seq_bench_tb;
   end
 
   initial begin
-    $display("seq_bench: N_SETTLE 16 and 11 with N_WINDOW 333, N_SETTLE 16 with N_WINDOW 20, 1 MHz clock");
+    $display("seq_bench: N_SETTLE 16 and 11 with N_WINDOW 333 and N_HANDOVER 1024, N_SETTLE 16 with N_WINDOW 20 and N_HANDOVER 40, 1 MHz clock");
     wait (settle16.done && settle11.done && window20.done);
 
-    settle16.model.summarize();
-    settle11.model.summarize();
-    window20.model.summarize();
+    settle16.summarize();
+    settle11.summarize();
+    window20.summarize();
     failures = settle16.model.failures + settle11.model.failures + window20.model.failures;
     $display("failures = %0d", failures);
     $finish;

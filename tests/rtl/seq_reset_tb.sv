@@ -16,12 +16,21 @@ module seq_reset_tb;
   bit skip_reset;
   int unknown_outputs;
 
-  // One more sequencer, released with enable high on the running clock
+  // Two more sequencers, released with enable high on the running clock
+  // reset_awake_failures counts the clocks at which either one showed another code than
+  // expected: awake until enable falls, still awake until enable rises again or N_HANDOVER
+  // clocks pass, a first window that ends N_SETTLE + 2 + N_WINDOW clocks after the first
+  // high sample, and a descent through hold and isolate after the window or the time-out.
   localparam int Settle = 16;
   localparam int Window = 333;
+  localparam int Handover = 1024;
   localparam int AwakeClocks = Settle + Window + 20;
+  localparam int LowClocks = 600;
+  localparam int WakeClocks = Settle + 2 + Window;
   logic awake_enable = 1'b1;
   logic awake_sleep, awake_isolate, awake_hold;
+  logic timeout_enable = 1'b1;
+  logic timeout_sleep, timeout_isolate, timeout_hold;
   int reset_awake_failures = 0;
 
   for (genvar i = 0; i < Cases; i++) begin : g_case
@@ -37,7 +46,8 @@ module seq_reset_tb;
 
   wake_sequencer #(
       .N_SETTLE(Settle),
-      .N_WINDOW(Window)
+      .N_WINDOW(Window),
+      .N_HANDOVER(Handover)
   ) awake_dut (
       .clk    (running_clock),
       .rst_n  (rst_n),
@@ -45,6 +55,19 @@ module seq_reset_tb;
       .sleep  (awake_sleep),
       .isolate(awake_isolate),
       .hold   (awake_hold)
+  );
+
+  wake_sequencer #(
+      .N_SETTLE(Settle),
+      .N_WINDOW(Window),
+      .N_HANDOVER(Handover)
+  ) timeout_dut (
+      .clk    (running_clock),
+      .rst_n  (rst_n),
+      .enable (timeout_enable),
+      .sleep  (timeout_sleep),
+      .isolate(timeout_isolate),
+      .hold   (timeout_hold)
   );
 
   // Case i holds enable at i % 2 and the clock low, high or running for i / 2 = 0, 1, 2
@@ -67,13 +90,20 @@ module seq_reset_tb;
     return count;
   endfunction
 
-  task automatic expect_awake_code(input logic [2:0] code, input string where);
-    if ({awake_sleep, awake_isolate, awake_hold} !== code) begin
+  task automatic expect_code(input logic [2:0] seen, input logic [2:0] code, input string where);
+    if (seen !== code) begin
       reset_awake_failures++;
       $display("seq_reset: FAIL at %0.3f us, %s: sleep %b isolate %b hold %b, expected sleep %b isolate %b hold %b",
-               $realtime / 1000.0, where, awake_sleep, awake_isolate, awake_hold, code[2], code[1],
-               code[0]);
+               $realtime / 1000.0, where, seen[2], seen[1], seen[0], code[2], code[1], code[0]);
     end
+  endtask
+
+  task automatic expect_awake_code(input logic [2:0] code, input string where);
+    expect_code({awake_sleep, awake_isolate, awake_hold}, code, where);
+  endtask
+
+  task automatic expect_timeout_code(input logic [2:0] code, input string where);
+    expect_code({timeout_sleep, timeout_isolate, timeout_hold}, code, where);
   endtask
 
   function automatic string clock_name(input int i);
@@ -110,21 +140,42 @@ module seq_reset_tb;
     repeat (AwakeClocks) begin
       @(negedge running_clock);
       expect_awake_code(3'b000, "awake after reset, enable high");
+      expect_timeout_code(3'b000, "awake after reset, enable high");
     end
 
-    // Drop enable, then expect hold, isolate and asleep once it is through the synchroniser
+    // Drop enable for LowClocks and expect the channel to stay awake
     @(negedge running_clock);
     #(ClockHalf / 2);
     awake_enable = 1'b0;
-    $display("seq_reset: enable dropped at %0.3f us", $realtime / 1000.0);
-    for (int clocks = 1; clocks <= 8; clocks++) begin
+    $display("seq_reset: enable dropped at %0.3f us, raised again after %0d clocks",
+             $realtime / 1000.0, LowClocks);
+    repeat (LowClocks) begin
       @(negedge running_clock);
-      case (clocks)
-        1, 2: expect_awake_code(3'b000, "enable low, not yet through the synchroniser");
-        3: expect_awake_code(3'b001, "hold after enable fell");
-        4: expect_awake_code(3'b011, "isolate after hold");
-        default: expect_awake_code(3'b111, "asleep after isolate");
-      endcase
+      expect_awake_code(3'b000, "awake while waiting for enable");
+    end
+
+    // Raise enable, then expect the first window to end as a later one would
+    #(ClockHalf / 2);
+    awake_enable = 1'b1;
+    for (int clocks = 1; clocks <= WakeClocks + 6; clocks++) begin
+      @(negedge running_clock);
+      if (clocks <= WakeClocks) expect_awake_code(3'b000, "awake until the first window ends");
+      else if (clocks == WakeClocks + 1) expect_awake_code(3'b001, "hold after the first window");
+      else if (clocks == WakeClocks + 2) expect_awake_code(3'b011, "isolate after hold");
+      else expect_awake_code(3'b111, "asleep after isolate");
+    end
+
+    // Drop enable on the other sequencer for good, and expect the descent after the time-out
+    #(ClockHalf / 2);
+    timeout_enable = 1'b0;
+    $display("seq_reset: enable dropped for good at %0.3f us, N_HANDOVER %0d", $realtime / 1000.0,
+             Handover);
+    for (int clocks = 1; clocks <= Handover + 8; clocks++) begin
+      @(negedge running_clock);
+      if (clocks <= Handover + 2) expect_timeout_code(3'b000, "awake while waiting for enable");
+      else if (clocks == Handover + 3) expect_timeout_code(3'b001, "hold after the time-out");
+      else if (clocks == Handover + 4) expect_timeout_code(3'b011, "isolate after hold");
+      else expect_timeout_code(3'b111, "asleep after isolate");
     end
 
     $display("unknown_outputs = %0d", unknown_outputs);
