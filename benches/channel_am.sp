@@ -18,16 +18,18 @@ VEN enable 0 PWL(0 {vdd} 0.4m {vdd} 0.40001m 0 1m 0 1.00001m {vdd}
 VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
-* sensor: 1.5 kHz carrier, envelope 50.5 mV (1 + 0.9802 sin) from 1 to 100 mV, starting at 1 mV
+* sensor: 1.5 kHz carrier by default, envelope 50.5 mV (1 + 0.9802 sin) from 1 to 100 mV, starting at 1 mV
 * carrier phase at t = 0 in degrees; the tone starts from zero at its first upward crossing, so that
 * the operating point leaves no DC on the 1 nF sensor
-.param carrier_phase=0
-BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*1500*max(time - {((360-carrier_phase)/540000)*sgn(carrier_phase)}, 0))
+.param carrier_phase=0 carrier_hz=1500
+BSRC src inn V = 50.5m*(1 + 0.980198*sin(2*pi*200*time - pi/2))*sin(2*pi*{carrier_hz}*max(time - {((360-carrier_phase)/(360*carrier_hz))*sgn(carrier_phase)}, 0))
 CSRC src inp 1n
+.csparam phase_deg={carrier_phase} frequency_hz={carrier_hz}
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
-.save v(out) v(isolate) v(hold) v(xdut.vbn) v(xdut.env) v(xdut.x3.x6.cfp) v(xdut.x3.x6.cfn)
+* la_core runs as its extraction, a flat netlist, so its offset loop's nets are x6_cfp and x6_cfn
+.save v(out) v(isolate) v(hold) v(xdut.vbn) v(xdut.env) v(xdut.x3.x6_cfp) v(xdut.x3.x6_cfn)
 * keep every step under the sequencer output delay
 .tran 2u 14.1m 0 0.8u
 
@@ -39,11 +41,13 @@ print points
 
 * print the state at t = 0, which must be the awake operating point
 meas tran vbn_t0_v find v(xdut.vbn) at=0
-meas tran cfp_t0_v find v(xdut.x3.x6.cfp) at=0
-meas tran cfn_t0_v find v(xdut.x3.x6.cfn) at=0
+meas tran cfp_t0_v find v(xdut.x3.x6_cfp) at=0
+meas tran cfn_t0_v find v(xdut.x3.x6_cfn) at=0
 meas tran env_t0_v find v(xdut.env) at=0
 
-* write the record on a 2 us grid for the envelope fit
+* write the carrier for the fit and the record on a 2 us grid
+echo "carrier_phase = $&phase_deg" > carrier.txt
+echo "carrier_hz = $&frequency_hz" >> carrier.txt
 linearize v(isolate) v(hold) v(out)
 wrdata am.txt v(isolate) v(hold) v(out)
 .endc

@@ -49,11 +49,12 @@ let cm_spread_mv = 1000*(vecmax(cm_all) - vecmin(cm_all))
 print cm_spread_mv
 
 * tail drain to VSS
-let tail1_vds_v = v(xdut.x3.x1a.tail)
-let tail2_vds_v = v(xdut.x3.x2.tail)
-let tail3_vds_v = v(xdut.x3.x3.tail)
-let tail4_vds_v = v(xdut.x3.x4.tail)
-let tail5_vds_v = v(xdut.x3.x5.tail)
+* la_core runs as its extraction, a flat netlist, so a stage tail is x1a_tail rather than x1a.tail
+let tail1_vds_v = v(xdut.x3.x1a_tail)
+let tail2_vds_v = v(xdut.x3.x2_tail)
+let tail3_vds_v = v(xdut.x3.x3_tail)
+let tail4_vds_v = v(xdut.x3.x4_tail)
+let tail5_vds_v = v(xdut.x3.x5_tail)
 print tail1_vds_v tail2_vds_v tail3_vds_v tail4_vds_v tail5_vds_v
 .endc
 .end

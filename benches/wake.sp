@@ -7,48 +7,51 @@
 VDD vdd 0 {vdd}
 VZERO zero 0 0
 
-* enable high 5.4 ms to settle, then 400 us of every 1 ms frame; judged at the sixth wake, 11 ms
-VEN enable 0 PWL(0 {vdd} 5.4m {vdd} 5.40001m 0 6m 0 6.00001m {vdd}
-+ 6.4m {vdd} 6.40001m 0 7m 0 7.00001m {vdd} 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd}
-+ 8.4m {vdd} 8.40001m 0 9m 0 9.00001m {vdd} 9.4m {vdd} 9.40001m 0 10m 0 10.00001m {vdd}
-+ 10.4m {vdd} 10.40001m 0 11m 0 11.00001m {vdd})
+* enable high 1.4 ms to settle, low, then high 400 us for the handover window, which ends where every
+* later window does; then 400 us of every 1 ms frame, with wakes at 3 to 8 ms
+VEN enable 0 PWL(0 {vdd} 1.4m {vdd} 1.40001m 0 2m 0 2.00001m {vdd} 2.4m {vdd} 2.40001m 0
++ 3m 0 3.00001m {vdd} 3.4m {vdd} 3.40001m 0 4m 0 4.00001m {vdd} 4.4m {vdd} 4.40001m 0
++ 5m 0 5.00001m {vdd} 5.4m {vdd} 5.40001m 0 6m 0 6.00001m {vdd} 6.4m {vdd} 6.40001m 0
++ 7m 0 7.00001m {vdd} 7.4m {vdd} 7.40001m 0 8m 0 8.00001m {vdd})
 VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
 * sensors: 10 mV tones, carrier phase stepped a quarter ripple period a channel
+.param carrier_hz=1500
+.csparam frequency_hz={carrier_hz}
 * Start every tone from zero (a delay, not a phase), so that the operating point leaves no DC on
 * the 1 nF sensor. A tone that starts at 7 mV leaves that DC, which decays only with the 20 ms input
 * corner, and the offset input makes the held output alternate from frame to frame.
-BSRC1 src1 inn1 V = 10m*sin(2*pi*1500*time)
+BSRC1 src1 inn1 V = 10m*sin(2*pi*{carrier_hz}*time)
 CSRC1 src1 inp1 1n
 XCH1 vdd 0 inp1 inn1 out1 sleep isolate hold logamp_channel
 CL1 out1 0 1p
-BSRC2 src2 inn2 V = 10m*sin(2*pi*1500*max(time - 315/540000, 0))
+BSRC2 src2 inn2 V = 10m*sin(2*pi*{carrier_hz}*max(time - {315/(360*carrier_hz)}, 0))
 CSRC2 src2 inp2 1n
 XCH2 vdd 0 inp2 inn2 out2 sleep isolate hold logamp_channel
 CL2 out2 0 1p
-BSRC3 src3 inn3 V = 10m*sin(2*pi*1500*max(time - 270/540000, 0))
+BSRC3 src3 inn3 V = 10m*sin(2*pi*{carrier_hz}*max(time - {270/(360*carrier_hz)}, 0))
 CSRC3 src3 inp3 1n
 XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
 CL3 out3 0 1p
-BSRC4 src4 inn4 V = 10m*sin(2*pi*1500*max(time - 225/540000, 0))
+BSRC4 src4 inn4 V = 10m*sin(2*pi*{carrier_hz}*max(time - {225/(360*carrier_hz)}, 0))
 CSRC4 src4 inp4 1n
 XCH4 vdd 0 inp4 inn4 out4 sleep isolate hold logamp_channel
 CL4 out4 0 1p
 
 * always-on twins at 10 mV and 1 dB lower
-BSRC5 src5 inn5 V = 10m*sin(2*pi*1500*time)
+BSRC5 src5 inn5 V = 10m*sin(2*pi*{carrier_hz}*time)
 CSRC5 src5 inp5 1n
 XCH5 vdd 0 inp5 inn5 out5 zero zero zero logamp_channel
 CL5 out5 0 1p
-BSRC6 src6 inn6 V = 8.913m*sin(2*pi*1500*time)
+BSRC6 src6 inn6 V = 8.913m*sin(2*pi*{carrier_hz}*time)
 CSRC6 src6 inp6 1n
 XCH6 vdd 0 inp6 inn6 out6 zero zero zero logamp_channel
 CL6 out6 0 1p
 
 .save v(vdd) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(hold) v(enable)
 * keep every step under the sequencer output delay
-.tran 2u 11.1m 0 0.8u
+.tran 2u 8.15m 0 0.8u
 
 .control
 set num_threads=1
@@ -58,24 +61,38 @@ print points
 let vmid = 0.5*v(vdd)[0]
 
 * take the steady value and the slope from the twins, over three carrier periods before the last wake
-meas tran steady avg v(out5) from=9.04m to=11.04m
-meas tran lower avg v(out6) from=9.04m to=11.04m
+let twin_from = 8m - 3/frequency_hz
+meas tran steady avg v(out5) from=$&twin_from to=8m
+meas tran lower avg v(out6) from=$&twin_from to=8m
 let scale = (steady - lower)/(20*log10(10/8.913))
+
+* check that the twin had settled by the first wake, over the ripple period before it
+let twin_from = 3.04m - 0.5/frequency_hz
+meas tran twin_first avg v(out5) from=$&twin_from to=3.04m
+let twin_first_mv = 1000*(twin_first - steady)
 let slope_mv_per_db = 1000*scale
+
+* bound the carrier phases between the four channels by the twin's own ripple
+* At the fixed point a duty-cycled channel shows the always-on output at its ripple phase, so the
+* twin's largest excursion from its mean over one ripple period is the worst phase's wake error.
+let ripple_from = 8m - 0.5/frequency_hz
+meas tran twin_max max v(out5) from=$&ripple_from to=8m
+meas tran twin_min min v(out5) from=$&ripple_from to=8m
+let ripple_db = max(twin_max - steady, steady - twin_min)/scale
 
 * find when hold falls after the last enable
 meas tran track_at when v(hold)=$&vmid fall=last
-let track_us = 1e6*(track_at - 11m)
+let track_us = 1e6*(track_at - 8m)
 
 * judge OUT 40 us after every wake, worst of the four phases and the six wakes
-* Wakes differ: the first follows 5.4 ms awake and the last follows five duty-cycled frames.
+* Wakes differ: the first follows the handover from the awake start, the last five duty-cycled frames.
 let err_db = 0
 let err_first_db = 0
 let err_last_db = 0
 let worst_wake = 0
 let wake = 1
 while wake <= 6
-  let t_judge = 5m + wake*1m + 40u
+  let t_judge = 2m + wake*1m + 40u
   meas tran hold_at find v(hold) at=$&t_judge
   meas tran out_a find v(out1) at=$&t_judge
   meas tran out_b find v(out2) at=$&t_judge
@@ -91,6 +108,8 @@ while wake <= 6
     echo "wake: hold is still high 40 us after enable"
     let e = 99
   end
+  let err_wake{$&wake}_db = e
+  print err_wake{$&wake}_db
   if wake = 1
     let err_first_db = e
   end
@@ -104,12 +123,17 @@ while wake <= 6
   let wake = wake + 1
 end
 
+* judge the worst of the measured wakes and the ripple bound
+let err_phases_db = err_db
+let err_db = max(err_phases_db, ripple_db)
+
 * find the last time after the last wake at which any phase is 0.5 dB or more off, or hold is high
+* The record ends 150 us after the last wake, inside its window, so 150 means not settled by then.
 let tm = time
 let n = length(tm)
-let settle_at = 11m
+let settle_at = 8m
 let j = n - 1
-while tm[j] > 11m
+while tm[j] > 8m
   let bad = 0
   if v(hold)[j] > vmid
     let bad = 1
@@ -133,7 +157,8 @@ while tm[j] > 11m
   end
   let j = j - 1
 end
-let settle_us = 1e6*(settle_at - 11m)
-print err_db err_first_db err_last_db worst_wake settle_us slope_mv_per_db track_us
+let settle_us = 1e6*(settle_at - 8m)
+print err_db err_phases_db ripple_db err_first_db err_last_db worst_wake settle_us slope_mv_per_db
+print track_us twin_first_mv
 .endc
 .end

@@ -8,7 +8,7 @@
 .include track_hold.spice
 
 * Successive-detection log amplifier: rectifiers at the input of every stage and a degenerated one at
-* IN sum into the held envelope filter, whose output OUT tracks while HOLD is low.
+* IN sum into the held envelope filter, whose buffered output OUT tracks while HOLD is low.
 .subckt logamp_channel VDD VSS INP INN OUT SLEEP ISOLATE HOLD
 
 * complements and bias
@@ -28,12 +28,13 @@ X8 VDDA VSS VBN O4P O4N SUM rectifier
 X9 VDDA VSS VBN INP INN SUM rectifier deg_l=2090 tail_l=2 out_l=13
 
 * envelope filter and output sample
-X10 VDD VSS SUM ENV ISOLATE ISOLATEB envelope
-X11 VDD VSS ENV OUT HOLD HOLDB track_hold
+X10 VDD VDDA VSS VBN SUM ENV DRIVE SLEEPB ISOLATE ISOLATEB envelope
+X11 VDD VSS DRIVE OUT HOLD HOLDB track_hold
 
 * wire loads
 C1 SUM VSS 20f
 C2 VDDA VSS 50f
 C3 VBN VSS 20f
 C4 ENV VSS 10f
+C5 DRIVE VSS 10f
 .ends logamp_channel

@@ -12,11 +12,91 @@ Envelope filter poles
 
 The first envelope filter was a ladder of two equal sections, 10 MΩ and 52.7 pF each.
 The second section loads the first, so the poles split to 115 and 790 Hz instead of
-sitting near 300 Hz, and the slowest time constant of 1.4 ms kept the conformance tones
-from settling within 0.05 dB. R_E2 is now four times R_SUM (40 MΩ) with a quarter of the
-capacitance (12.7 pF), which leaves E1 nearly unloaded and puts the poles near 180 and
-490 Hz. With tones of 12 carrier periods, the conformance bench then shows settle_mv of
-0.11 mV at typical and 0.18 mV at ss_cold and ff_hot, well inside 0.05 dB.
+sitting near 300 Hz. A ladder cannot put its poles together, so the filter is now a
+cascade of held sections, each driven by a unity-gain follower (``cells/follower.spice``).
+
+Held-sample gain against ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The number of sections and their poles come from ``scripts/envelope_estimate.py``. It
+steps the cascade through the 333 us window of every frame by matrix exponentials and
+passes the ripple of ``ln(max(|sin|, 0.03))`` through it. The rectified sum of the channel at
+10 mV has ripple harmonics within 3 % of that law (8.57, 4.13 and 2.66 dB at 3, 6 and
+9 kHz at tt). The RC product of res_xhigh_po and cap_mim_m3_1 spreads by a factor of 1.35
+from tt to ff_hot in the models, so the ripple at ff_hot bounds the poles and the
+held-sample gain at tt follows from them. ``--table`` lists the best equal poles for each
+section count with the ripple at ff_hot within 0.4 dB. The gain rises only slowly with
+the count (0.68 for six sections, 0.71 for eight, 0.73 for ten), and no real-pole cascade
+reaches 0.84, which a fifth of margin on the project's floor of 0.7 would need.
+
+Three attempts were made at am_gain_200hz, each measured with channel_am at tt:
+
+1. Eight sections near 2.0 kHz (C 7.6 pF): estimate 0.697, measured 0.681.
+2. Ten sections near 2.4 kHz (C 6.4 pF): estimate 0.718, measured 0.709, met. Its ripple at
+   ff_hot is 0.37 dB in simulation, but the kit's res_xhigh_po has a temperature
+   coefficient of about -2.4e-3/K that ngspice drops with the behavioural body. At 70 C the
+   section resistors are about 8 % lower than simulated, which puts the ripple near 0.52 dB
+   and the wake row over its limit. That design was therefore not kept.
+3. Ten sections near 2.25 kHz (C 6.8 pF), which keeps the ripple at ff_hot near 0.41 dB
+   with the temperature coefficient counted: estimate 0.691, measured 0.683.
+
+The design keeps the third attempt, and am_gain_200hz stays open with its figure. The way
+past is one held node charged by an exact-window integration, which needs a review of its
+own before it is built.
+
+Follower output resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 10 MΩ in every section the later poles sat at 1.6 kHz while the first sat at
+2.1 kHz. The follower's closed-loop output resistance, 1/gm of its input pair at about
+18 nA a side, is 2.3 to 3.6 MΩ over the corners and adds to each section's resistor.
+The later sections therefore use 7.5 MΩ, and the envelope bench lists all ten poles within
+4 % of each other.
+
+Follower input range and gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A regular pfet_01v8 input pair needs about 0.89 V of V_SG at 18 nA at ss_cold, which
+stopped the follower's input range near 0.57 V. The pair is now pfet_01v8_lvt with its
+well on VDDA, whose body effect keeps the input device saturated at 0.15 V. With L=1 the
+follower error ran from +10 to -11 mV over the range, set by the DIBL of the input device,
+whose drain stays at D1 while its source follows the input. L=8 on the pair and the mirror
+brings it within 3.3 mV. With large gates the follower took 9.5 to 11.5 us to settle after
+wake at ss_cold. Smaller gates and a 53 fF MIM capacitor from PB to VSS, which keeps the
+tail gate low while VDDA rises, bring that to 2 to 4 us, well inside the 16 settle clocks.
+
+Held nodes while VDDA is down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first hold run read every envelope node about 12 mV low after 600 us asleep at
+ff_hot. The charge was not lost: each node drives a follower's input gate, and as VDDA
+collapses the gate-to-channel capacitance pulls the node down. The charge returns when
+VDDA comes back. The hold bench therefore reads each node's droop isolated and awake on
+both sides of the sleep, 0.5 us after isolate rises and 1 us before the window opens. At
+ff_hot and 100 mV E1 then droops about 0.3 mV and every later node under 0.03 mV.
+
+Charge on SUM at reconnection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the envelope is isolated and the channel awake, the rectifier sum has no path and
+SUM charged to VDDA. When the window opened, the 30 to 50 fF on SUM lifted E1 by 5.4 mV at
+ss_cold and 6.8 mV at tt. SUM now sees a dummy resistor equal to R_SUM through two NMOS
+switches driven by ISOLATE and SLEEPB, so it waits near E1's level, and the step at the
+window fell to 0.17 mV at ss_cold. The switch is open in sleep, so SUM is not held at VSS
+with all of E1 across the open S1.
+
+Handover after reset
+~~~~~~~~~~~~~~~~~~~~
+
+With the window sequencer the wake bench at ff_hot read 0.33, 1.16, 0.48, 0.36, 0.36 and
+0.36 dB at its six wakes. The awake state after reset ended when enable fell, 400 us into
+the frame, while every later window ends 351 clocks after its enable rise. The first sleep
+therefore froze the held nodes about 49 us away from the ripple phase at which the windows
+reconnect them, and the cascade carried that error for three to four frames. With enable
+falling 50 us earlier in a test copy of the bench, the wakes read 0.34 to 0.39 dB. The
+sequencer now keeps the channel awake after that first fall and ends the awake state
+through a counted window after the next rise, so the held nodes freeze where every later
+window starts.
 
 Offset-loop strength
 ~~~~~~~~~~~~~~~~~~~~
@@ -152,27 +232,74 @@ one whole period was left at 0 degrees and the tone started 0.67 ms late.
 channel_am at 0 degrees then gave 0.68 dB instead of 0.10 dB. The delay is now
 multiplied by ``sgn(carrier_phase)``, which makes it exactly zero at 0 degrees.
 
-Open items
-----------
+Inner nets of the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Modulation through the duty-cycled filter
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+la_core runs as its extraction, a flat netlist in which a net of a subcircuit keeps its
+path with underscores (x6/CFP becomes x6_cfp). signoff renames probes of that form only
+for an instance placed in the deck itself, and la_core sits inside logamp_channel, so the
+hold, stage_op, channel_steps, channel_am and frames50 benches probe the flat names
+(``xdut.x3.x6_cfp``). Those benches therefore need the extracted core, and a run with
+``--schematic`` cannot find those nets.
 
-Under the 200 Hz AM stimulus the held samples follow only 0.18 of the modulation at
-typical (channel_am, gain_200hz), against the project's floor of 0.7. The filter is
-connected for about 382 us of each 1 ms frame and frozen otherwise, so every frame
-keeps most of the old state. A first-order estimate shows that the two poles cannot
-simply be raised: the 0.3 dB ripple budget of the connected filter needs about 27 times
-attenuation at 3 kHz, so two poles must stay below about 580 Hz, and even two poles at
-580 Hz keep about 45 % of their state a frame and give a held gain near 0.5. Passing the
-modulation needs a change of the plan (a sharper filter or a longer connected window),
-which gets its own review first. The row stays open in signoff/pending.
+Injection capacitors in the follower bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Wake error from frame to frame
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The envelope bench breaks each follower's loop with a 1e12 H inductor and injects through a
+1 F capacitor. At 1 F the transient that follows stalled at its first step at ff_hot, so
+the deck shrinks the capacitors to 1 pF with ``alter`` before the transient. Each follower
+under test also has a reference of its own, because a 1 A test source on a shared VBN
+broke the other loop-gain measurements.
 
-The wake bench judges OUT 40 us after each of six wakes, at four carrier phases, against
-an always-on twin, and the row misses at every corner. Three attempts are recorded:
+Layout
+------
+
+Notched met3 tracks
+~~~~~~~~~~~~~~~~~~~
+
+Via pads 0.33 um tall on 0.30 um met3 tracks left 0.265 um notches between neighbouring
+pads of one net (rule m3.2). The tracks are now drawn 0.34 um tall, as tall as the pads.
+
+Short spine stubs
+~~~~~~~~~~~~~~~~~
+
+Nets that reach only one channel (INP, INN) had met4 spines under the 0.24 um2 minimum
+area (m4.4a). Every spine now extends 0.6 um past its outer tracks.
+
+Tap distance
+~~~~~~~~~~~~
+
+The 25 um stage 1 fingers put n-diffusion up to 26 um from the row's tap strip, which
+Magic's latch-up rule flagged. A second tap strip is drawn above any row taller than 16 um.
+
+C_F routing and droop
+~~~~~~~~~~~~~~~~~~~~~
+
+With C_F placed low to save area, CFP and CFN ran about 260 um through the first channel
+and up the spine, where they coupled unequally to AS1, AS2 and REF, which move when VDDA
+collapses. The extraction gave a C_F droop of 0.08 mV at tt and up to 0.129 mV at ff_hot,
+close to the 0.15 mV of the project row. C_F now sits above the second channel, beside the
+auxiliary pair, with short tracks between nets that hold still in sleep (ISOLATEB,
+ISOLATE, VDD), and the droop fell to 0.020 mV at tt and 0.035 mV at ff_hot, for
+13,600 um2 more area.
+
+Magic's generator left the cell open
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``magic::gencell_makecell`` leaves the last generated cell open for editing, so the first
+placements landed inside a resistor cell. The script reopens la_core before it places
+anything. The MIM generator's dialog caps a side at 30 um, so the 50 um C_F units are made
+through the same call, which skips that check. Neither DRC deck sets a maximum.
+
+First cut
+---------
+
+Wake error in the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut connected its two-pole filter for about 382 us of each frame, and its wake
+row missed at every corner (0.60 dB at tt, 0.92 dB at ss_cold and 0.66 dB at ff_hot)
+after three recorded attempts:
 
 1. The first cut gave 0.68 dB at tt, 0.59 dB at ss_cold and 0.90 dB at ff_hot. At
    carrier phases of 45 and 90 degrees the held output alternated by up to 16 mV
@@ -182,16 +309,19 @@ an always-on twin, and the row misses at every corner. Three attempts are record
    0.88 dB, so that change was not kept.
 3. The cause of the alternation was the bench. A tone given as a phase starts at up to
    10 mV, so the operating point left that voltage across the 1 nF sensor, and it
-   decays only with the 20 ms input corner. The input then carried about -7.5 mV of
-   DC, which rectified differently on the two half cycles, and a 1 ms frame holds one
-   and a half carrier periods. The tones now start from zero after a delay. The
-   alternation is gone, and the worst wakes are 0.60 dB at tt, 0.92 dB at ss_cold and
-   0.66 dB at ff_hot.
+   decays only with the 20 ms input corner. The tones now start from zero after a delay.
 
-What is left has two parts. The held level creeps by about 1 mV a frame towards a
-duty-cycled level that the carrier phase against the frame sets, because each window
-holds 1.15 ripple periods and the first filter node integrates the part period (review
-finding R4). The first wake at ss_cold also sits 7 to 11 mV low at every phase. A
-connected window of a whole number of ripple periods would remove the first part, but
-it changes the sequencer and needs its own review first. The row stays in
-signoff/pending.
+The held level then crept by about 1 mV a frame towards a level set by the carrier phase
+against the frame, because each window held 1.15 ripple periods. The window is now
+exactly one ripple period (333 clocks), which removes that creep.
+
+The first wake at ss_cold also sat 7 to 11 mV low at every phase. Waveforms of the first
+50 us after enable showed nothing wrong at the wake itself: VDDA and VBN were back within
+10 us, and OUT replayed the ENV frozen at the first sleep to within 0.2 mV. The cause was
+the bench. At ss_cold the slow pole of the two-pole filter was 1.26 ms (0.98 ms at tt), so
+the 5.4 ms awake start was only 4.3 time constants and ENV was still about 7 mV below the
+level that the always-on twins reached later. A 10.4 ms start removed the error. The ten
+sections settle within 0.05 mV by the end of the shorter awake start at ss_cold, and the
+wake bench now prints the twin's period mean at the first wake against its final value
+(twin_first_mv), which the project row wake_settled_start holds within 0.5 mV, so that a
+slower filter or a shorter start shows.

@@ -4,9 +4,12 @@ Design review
 The plan for the channel was reviewed before any design work began. The reviewers had
 only the specification and the architecture. They worked concrete cases through the plan
 by hand and reported only faults that they could show with a failing case. The plan was
-fixed for every finding, and no limit was eased. A later review of the plan gave three
-more cases (S1 to S3), and one of them is still open. The figures quoted below come from
-the bench named in the last column.
+fixed for every finding, and no limit was eased. A later review of the first cut gave
+three more cases (S1 to S3). The revised plan, with a window of one ripple period and
+buffered sections, was reviewed again (W1 to W5), and so was the change made while
+building it, the handover after reset and the final section count (H1 to H8). Figures
+quoted below come from the bench named in the last column, and the README names the run
+that made them.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +153,110 @@ the bench named in the last column.
        a real correction (from -37 to +0.9 mV between the plates).
      - The project row cf_droop fails if the differential C_F voltage changes by more
        than 0.15 mV in one sleep.
+   * - W1
+     - Four poles near 1.35 kHz give a held-sample gain of 0.67 at 200 Hz by the plan's own
+       estimate, under the project's floor of 0.7, and the first cut measured a fifth
+       below its estimate.
+     - Serious
+     - Open. The section count and poles come from ``scripts/envelope_estimate.py``, which
+       shows that no real-pole cascade with its ripple at ff_hot inside the wake budget
+       reaches 0.84 (a fifth of margin). Three attempts are recorded in the design notes:
+       eight sections (0.681), ten at 2.4 kHz (0.709, not kept, see H2) and ten at
+       2.25 kHz (0.683, built). The next design is an exact-window integration into one
+       held node, reviewed before it is built.
+     - Project row am_gain_200hz (channel_am at tt, a ten-pole fit by
+       ``scripts/envfit.py``), listed as pending with its figure.
+   * - W2
+     - An unbuffered factor-of-two ladder puts four poles at 0.39, 1.35, 2.8 and 4.0 kHz
+       with a last node near 1.3 pF.
+     - Serious
+     - Ten sections, each driven by a unity-gain follower (``cells/follower.spice``), with
+       every held node at 6.8 pF.
+     - The envelope bench lists the ten poles at every corner beside the estimate's gain
+       and ripple for them, and the project row follower_stability holds the follower's
+       phase margin at 60 degrees or more with both of its real loads.
+   * - W3
+     - OUT holds about 666 us, and reconnecting S_TH to a 2.5 pF ENV would share its
+       droop (6.1 mV, 0.34 dB) 21 us before the wake is judged.
+     - Serious
+     - ENV's own follower drives S_TH through DRIVE, so OUT's droop never reaches a held
+       node.
+     - The hold bench prints OUT's drift over the real 668 us hold (drift_hold_mv) and
+       every envelope node's droop, and the wake bench judges after real holds.
+   * - W4
+     - A window counted after reset would put every bench to sleep 336 us after reset,
+       and the first wakes would read 19, 5, 0.8 and 0.1 dB.
+     - Serious
+     - Reset is an awake state that counts nothing, and it now ends through the handover
+       of H1.
+     - seq_reset releases reset with enable high (project row seq_reset_awake), and the
+       sequencer bench covers enable falling in the window and enable held high across
+       frames.
+   * - W5
+     - The ripple cancels at reconnection only where twice the carrier times 1 ms is a
+       whole number, so a carrier off 1.5 kHz wakes at another ripple phase than it left.
+     - Serious
+     - None in the circuit. Faster poles, which am_gain_200hz asks for, raise the ripple
+       that a detuned carrier freezes, so the two pull against each other.
+     - ``make detuned`` runs wake and channel_steps at 1.45 and 1.55 kHz and writes the
+       detuned-carrier page.
+   * - H1
+     - The way out of the awake state after reset was undefined for enable low at reset,
+       which could keep a disabled channel awake or start a window at an arbitrary phase.
+     - Serious
+     - The synchroniser presets high, the awake state is left whenever the synchronised
+       enable is low, and the channel then waits at most N_HANDOVER clocks (1024) for a
+       rise before it sleeps.
+     - seq_reset has a case with enable low for good after reset, and the sequencer bench
+       counts time-outs and handovers.
+   * - H2
+     - res_xhigh_po has a temperature coefficient near -2.4e-3/K that ngspice drops with
+       its behavioural body. At 70 C the section resistors sit about 8 % below the
+       simulation, and with poles at 2.4 kHz the ripple at ff_hot reaches about 0.52 dB.
+     - Serious
+     - The poles were lowered to 2.25 kHz at tt, for about 0.41 dB of ripple at ff_hot
+       with the coefficient counted. No bench can show the coefficient, so the design
+       notes and the datasheet state it.
+     - The envelope bench prints the estimate's ripple for the measured poles at each
+       corner (without the coefficient), and the wake row judges ff_hot.
+   * - H3
+     - With poles that keep the wake row, the held-sample gain at tt stays under 0.7 for
+       any section count up to 16.
+     - Serious
+     - The poles follow the wake row, and am_gain_200hz stays open with its figure (W1).
+     - Project row am_gain_200hz, pending.
+   * - H4
+     - Four carrier phases a quarter ripple period apart can read as little as 0.71 of the
+       worst phase's wake error.
+     - Serious
+     - The wake bench also takes the always-on twin's largest excursion from its mean
+       over one ripple period, which is the worst phase's error at the fixed point, and
+       judges the larger of that and the four measured phases.
+     - Row wake (err_db, with err_phases_db and ripple_db printed beside it).
+   * - H5
+     - A dummy load switched by ISOLATE alone would hold SUM at VSS through sleep, with all
+       of E1 across the open S1.
+     - Minor
+     - The dummy's two switches take ISOLATE and SLEEPB, so it is on only while isolated
+       and awake.
+     - The hold bench prints E1's droop across a sleep (droop_mv_e1).
+   * - H6
+     - After the handover the first enable rise no longer follows a sleep, so six frames
+       would give only five true wakes.
+     - Minor
+     - The wake bench gives the handover its own enable pulse at 2 ms and judges six wakes
+       at 3 to 8 ms, each after 600 us asleep.
+     - Row wake.
+   * - H7
+     - An enable rise on the clock at which the wait times out could lose the window.
+     - Minor
+     - A rise on that clock wins over the time-out.
+     - The sequencer bench counts rises on the time-out clock.
+   * - H8
+     - The handover's benefit rests on the first window ending at exactly the same clock
+       as every later one; one clock off costs about 0.07 dB at wake 2 at ff_hot.
+     - Minor
+     - The handover counts N_SETTLE and N_WINDOW like a normal wake.
+     - The sequencer bench checks that the first window and every later window end at the
+       same count after the first high enable sample.
+
