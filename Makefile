@@ -7,6 +7,9 @@ RTL := rtl/wake_sequencer.sv
 COSIM := $(BUILD)/wake_sequencer.vvp
 RESET_TB := $(BUILD)/seq_reset_tb.vvp
 BENCH_TB := $(BUILD)/seq_bench_tb.vvp
+LAYOUT := build/layout
+GDS := $(LAYOUT)/la_core.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all test main phases detuned frames50 crossings stage-op seq-reset seq-bench flow clean
 
@@ -40,7 +43,7 @@ flow:
 # Only a last line of SIGNOFF PASS is signed off. Every configuration runs even when one fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all layout
+test: all $(GDS)
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do \
 		echo "test: signoff run $$config"; signoff run $$config || status=1; \
@@ -49,7 +52,7 @@ test: all layout
 # Run the channel under the 200 Hz AM stimulus at typical and plot OUT against the input envelope
 # signoff sim exits 1 while a row of the bench misses (am_gain_200hz is open), so draw the plot
 # from the record first and then return that status.
-main: all
+main: all $(GDS)
 	status=0; signoff sim signoff/logamp.toml channel_am --corner tt --out build/main || status=$$?; \
 	python3 scripts/envfit.py --poles 10 --am-phase -90 --plot doc/channel_am.png \
 		--carrier-file build/main/spec/channel_am/tt/carrier.txt \
@@ -60,7 +63,7 @@ main: all
 # is printed and the page is written from whatever values the runs left.
 SWEEP_RUN = $(shell date +%Y-%m-%d), commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-phases: all
+phases: all $(GDS)
 	status=0; signoff sim signoff/logamp.toml channel_am channel_steps --corner tt \
 		--at carrier_phase=0,45,90,135 -j 4 --out build/phases || status=$$?; \
 	echo "phases: signoff sim exit $$status"; \
@@ -68,28 +71,28 @@ phases: all
 		--run "make phases ($(SWEEP_RUN))"
 
 # Run wake and channel_steps at typical with carriers off the centre and write doc/detuned.rst
-detuned: all
+detuned: all $(GDS)
 	status=0; signoff sim signoff/logamp.toml wake channel_steps --corner tt \
 		--at carrier_hz=1450,1550 -j 4 --out build/detuned || status=$$?; \
 	echo "detuned: signoff sim exit $$status"; \
 	python3 scripts/sweep_page.py detuned build/detuned/spec/values.csv doc/detuned.rst \
 		--run "make detuned ($(SWEEP_RUN))"
 
-# Run 50 duty-cycled frames at 1 mV at ff_hot with one mismatch sample (listing in build/frames50)
-frames50: all
-	signoff sim benches/records.toml frames50 --corner ff_hot --samples 1 -j 1 --out build/frames50
+# Run 50 duty-cycled frames at 1 mV at ff_hot with two mismatch samples, the fewest that signoff draws
+frames50: all $(GDS)
+	signoff sim benches/records.toml frames50 --corner ff_hot --samples 2 -j 2 --out build/frames50
 
 # Run each block's shortest bench at the crossed corners of the supply, temperature and passives
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
 
-crossings: all
+crossings: all $(GDS)
 	signoff sim benches/records.toml startup loop envelope noise hold supply stage_op conformance \
 		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 # List every stage's common mode and tail V_DS at the three corners in doc/stage_op.rst
 STAGE_OP := build/stage_op
 
-stage-op:
+stage-op: $(GDS)
 	mkdir -p $(STAGE_OP)
 	signoff sim signoff/logamp.toml stage_op --corner tt,ss_cold,ff_hot -j 1 \
 		--out $(STAGE_OP)/run > $(STAGE_OP)/listing.txt || { cat $(STAGE_OP)/listing.txt; exit 1; }
@@ -100,12 +103,14 @@ $(BUILD):
 	mkdir -p $@
 
 # Draw la_core with Magic's device generators into build/layout/, and its picture in doc/
-LAYOUT := build/layout
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
-
+# layout always redraws; the other targets draw only when the script is newer than the GDS
 layout:
+	rm -f $(GDS)
+	$(MAKE) --no-print-directory $(GDS)
+
+$(GDS): layout/la_core.tcl
 	@test -f "$(MAGICRC)" || { echo "layout: no Magic setup at '$(MAGICRC)' (is PDK_ROOT set?)"; exit 1; }
 	mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/la_core.gds $(LAYOUT)/la_core.mag
@@ -115,7 +120,7 @@ layout:
 	@grep -q "^la_core: bounding box" $(LAYOUT)/la_core.log && test -s $(LAYOUT)/la_core.gds || \
 		{ echo "layout: Magic stopped before writing la_core.gds; see $(LAYOUT)/la_core.log"; exit 1; }
 
-layout-png: layout
+layout-png: $(GDS)
 	klayout -zz -r layout/la_core_png.py -rd gds=$(LAYOUT)/la_core.gds -rd png=doc/la_core_layout.png
 
 clean:

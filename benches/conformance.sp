@@ -2,7 +2,7 @@
 
 .include ../cells/logamp_channel.spice
 
-.param tper={1/1500} ttone={6/1500}
+.param tper={1/1500} ttone={4/1500}
 
 * supplies and control, awake and tracking
 VDD vdd 0 {vdd}
@@ -25,14 +25,16 @@ XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
 .save v(out) v(xdut.env) v(amp)
-.tran 5u {12*ttone} 0 5u
+* keep steps at 2 us: at 5 us one step of the 100 mV tone once landed on a false solution of the
+* res_xhigh_po body, with R_IN at kilovolts
+.tran 2u {12*ttone} 0 2u
 
 .control
 set num_threads=1
 run
 compose amps values 0.1778 0.3162 0.5623 1 1.778 3.162 5.623 10 17.78 31.62 56.23 100
 let period = 1/1500
-let tone = 6/1500
+let tone = 4/1500
 echo "# amplitude_mV  OUT_V (last carrier-period mean)" > tones.txt
 let settle = 0
 let k = 0
@@ -51,9 +53,9 @@ while k < 12
   let k = k + 1
 end
 * ripple at ENV over the last period of the 1, 10 and 100 mV tones
-meas tran ripple_1mv pp v(xdut.env) from={4*6/1500-1/1500} to={4*6/1500}
-meas tran ripple_10mv pp v(xdut.env) from={8*6/1500-1/1500} to={8*6/1500}
-meas tran ripple_100mv pp v(xdut.env) from={12*6/1500-1/1500} to={12*6/1500}
+meas tran ripple_1mv pp v(xdut.env) from={4*4/1500-1/1500} to={4*4/1500}
+meas tran ripple_10mv pp v(xdut.env) from={8*4/1500-1/1500} to={8*4/1500}
+meas tran ripple_100mv pp v(xdut.env) from={12*4/1500-1/1500} to={12*4/1500}
 let ripple_1mv_mv = ripple_1mv*1000
 let ripple_10mv_mv = ripple_10mv*1000
 let ripple_100mv_mv = ripple_100mv*1000

@@ -16,7 +16,8 @@ VEN enable 0 PWL(0 {vdd} 1.4m {vdd} 1.40001m 0 2m 0 2.00001m {vdd} 2.4m {vdd} 2.
 VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
-* sensors: 10 mV tones, carrier phase stepped a quarter ripple period a channel
+* sensors: 10 mV tones at carrier phases half a ripple period apart
+* The twin's own ripple bounds the phases in between (below), so two measured phases suffice.
 .param carrier_hz=1500
 .csparam frequency_hz={carrier_hz}
 * Start every tone from zero (a delay, not a phase), so that the operating point leaves no DC on
@@ -26,30 +27,22 @@ BSRC1 src1 inn1 V = 10m*sin(2*pi*{carrier_hz}*time)
 CSRC1 src1 inp1 1n
 XCH1 vdd 0 inp1 inn1 out1 sleep isolate hold logamp_channel
 CL1 out1 0 1p
-BSRC2 src2 inn2 V = 10m*sin(2*pi*{carrier_hz}*max(time - {315/(360*carrier_hz)}, 0))
+BSRC2 src2 inn2 V = 10m*sin(2*pi*{carrier_hz}*max(time - {270/(360*carrier_hz)}, 0))
 CSRC2 src2 inp2 1n
 XCH2 vdd 0 inp2 inn2 out2 sleep isolate hold logamp_channel
 CL2 out2 0 1p
-BSRC3 src3 inn3 V = 10m*sin(2*pi*{carrier_hz}*max(time - {270/(360*carrier_hz)}, 0))
-CSRC3 src3 inp3 1n
-XCH3 vdd 0 inp3 inn3 out3 sleep isolate hold logamp_channel
-CL3 out3 0 1p
-BSRC4 src4 inn4 V = 10m*sin(2*pi*{carrier_hz}*max(time - {225/(360*carrier_hz)}, 0))
-CSRC4 src4 inp4 1n
-XCH4 vdd 0 inp4 inn4 out4 sleep isolate hold logamp_channel
-CL4 out4 0 1p
 
 * always-on twins at 10 mV and 1 dB lower
-BSRC5 src5 inn5 V = 10m*sin(2*pi*{carrier_hz}*time)
-CSRC5 src5 inp5 1n
-XCH5 vdd 0 inp5 inn5 out5 zero zero zero logamp_channel
-CL5 out5 0 1p
-BSRC6 src6 inn6 V = 8.913m*sin(2*pi*{carrier_hz}*time)
-CSRC6 src6 inp6 1n
-XCH6 vdd 0 inp6 inn6 out6 zero zero zero logamp_channel
-CL6 out6 0 1p
+BSRC3 src3 inn3 V = 10m*sin(2*pi*{carrier_hz}*time)
+CSRC3 src3 inp3 1n
+XCH3 vdd 0 inp3 inn3 out3 zero zero zero logamp_channel
+CL3 out3 0 1p
+BSRC4 src4 inn4 V = 8.913m*sin(2*pi*{carrier_hz}*time)
+CSRC4 src4 inp4 1n
+XCH4 vdd 0 inp4 inn4 out4 zero zero zero logamp_channel
+CL4 out4 0 1p
 
-.save v(vdd) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(hold) v(enable)
+.save v(vdd) v(out1) v(out2) v(out3) v(out4) v(hold) v(enable)
 * keep every step under the sequencer output delay
 .tran 2u 8.15m 0 0.8u
 
@@ -62,29 +55,29 @@ let vmid = 0.5*v(vdd)[0]
 
 * take the steady value and the slope from the twins, over three carrier periods before the last wake
 let twin_from = 8m - 3/frequency_hz
-meas tran steady avg v(out5) from=$&twin_from to=8m
-meas tran lower avg v(out6) from=$&twin_from to=8m
+meas tran steady avg v(out3) from=$&twin_from to=8m
+meas tran lower avg v(out4) from=$&twin_from to=8m
 let scale = (steady - lower)/(20*log10(10/8.913))
 
 * check that the twin had settled by the first wake, over the ripple period before it
 let twin_from = 3.04m - 0.5/frequency_hz
-meas tran twin_first avg v(out5) from=$&twin_from to=3.04m
+meas tran twin_first avg v(out3) from=$&twin_from to=3.04m
 let twin_first_mv = 1000*(twin_first - steady)
 let slope_mv_per_db = 1000*scale
 
-* bound the carrier phases between the four channels by the twin's own ripple
+* bound the carrier phases between the two channels by the twin's own ripple
 * At the fixed point a duty-cycled channel shows the always-on output at its ripple phase, so the
 * twin's largest excursion from its mean over one ripple period is the worst phase's wake error.
 let ripple_from = 8m - 0.5/frequency_hz
-meas tran twin_max max v(out5) from=$&ripple_from to=8m
-meas tran twin_min min v(out5) from=$&ripple_from to=8m
+meas tran twin_max max v(out3) from=$&ripple_from to=8m
+meas tran twin_min min v(out3) from=$&ripple_from to=8m
 let ripple_db = max(twin_max - steady, steady - twin_min)/scale
 
 * find when hold falls after the last enable
 meas tran track_at when v(hold)=$&vmid fall=last
 let track_us = 1e6*(track_at - 8m)
 
-* judge OUT 40 us after every wake, worst of the four phases and the six wakes
+* judge OUT 40 us after every wake, worst of the two phases and the six wakes
 * Wakes differ: the first follows the handover from the awake start, the last five duty-cycled frames.
 let err_db = 0
 let err_first_db = 0
@@ -96,13 +89,9 @@ while wake <= 6
   meas tran hold_at find v(hold) at=$&t_judge
   meas tran out_a find v(out1) at=$&t_judge
   meas tran out_b find v(out2) at=$&t_judge
-  meas tran out_c find v(out3) at=$&t_judge
-  meas tran out_d find v(out4) at=$&t_judge
-  let outs = vector(4)
+  let outs = vector(2)
   let outs[0] = out_a
   let outs[1] = out_b
-  let outs[2] = out_c
-  let outs[3] = out_d
   let e = vecmax(abs(outs - steady))/scale
   if hold_at > vmid
     echo "wake: hold is still high 40 us after enable"
@@ -142,12 +131,6 @@ while tm[j] > 8m
     let bad = 1
   end
   if abs(v(out2)[j] - steady) >= 0.5*scale
-    let bad = 1
-  end
-  if abs(v(out3)[j] - steady) >= 0.5*scale
-    let bad = 1
-  end
-  if abs(v(out4)[j] - steady) >= 0.5*scale
     let bad = 1
   end
   if bad > 0

@@ -243,7 +243,12 @@ XF10 VDDA VSS VBN ENV DRIVE follower
 
 * start the operating point near the zero-input envelope
 * The res_xhigh_po body is a behavioural expression, and a Newton step far off its operating point
-* overflows it; with a guess here the first iterations stay in range.
+* overflows it; with a guess here the first iterations stay in range. Its resistance also turns
+* negative at kilovolts, and a transient's operating point once settled there (R_SUM at 5 kV, E1 at
+* -1 V), so the transient's operating point is also solved with E1, R_SUM and the dummy held near
+* their idle levels. They are released at the first step and settle within a few time constants.
+.ic v(E1)=0.07 v(RSUM1)=0.0525 v(RSUM2)=0.035 v(RSUM3)=0.0175 v(FOOT)=0
+.ic v(SDS)=0 v(SD)=0 v(RD1)=0 v(RD2)=0 v(RD3)=0
 .nodeset v(SDS)=0 v(SD)=0 v(RD1)=0 v(RD2)=0 v(RD3)=0
 .nodeset v(E1)=0.05 v(RSUM1)=0.0375 v(RSUM2)=0.025 v(RSUM3)=0.0125 v(FOOT)=0 v(G2)=0.05 v(R2_1)=0.05 v(R2_2)=0.05 v(E2)=0.05 v(G3)=0.05 v(R3_1)=0.05 v(R3_2)=0.05 v(E3)=0.05
 + v(G4)=0.05 v(R4_1)=0.05 v(R4_2)=0.05 v(E4)=0.05 v(G5)=0.05 v(R5_1)=0.05 v(R5_2)=0.05 v(E5)=0.05 v(G6)=0.05 v(R6_1)=0.05 v(R6_2)=0.05 v(E6)=0.05

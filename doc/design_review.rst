@@ -25,14 +25,13 @@ that made them.
        ENV with a 10 mV tone. ENV freezes at an arbitrary ripple phase in sleep, so OUT
        40 us after enable can be up to 1.8 dB from its steady value.
      - Serious
-     - Two held poles near 180 and 490 Hz. R_SUM is 10 MΩ with C_E1 at 52.7 pF, and
-       R_E2 is 40 MΩ with C_E2 at 12.7 pF.
+     - First two held poles near 180 and 490 Hz, now ten buffered held sections near
+       2.25 kHz at tt (W1, W2), with the window one ripple period long.
      - The conformance bench prints ENV peak to peak at 1, 10 and 100 mV
-       (ripple_1mv_mv, ripple_10mv_mv, ripple_100mv_mv) and the error at every tone.
-       At typical the ripple is about 2.1 mV, which is 0.17 dB at 12.7 mV/dB. The wake
-       bench drives four channels from one sequencer with carrier phases of 0, 45, 90
-       and 135 degrees, which steps the ripple over four quarter periods, and reports
-       the worst (wake.err_db).
+       (ripple_1mv_mv, ripple_10mv_mv, ripple_100mv_mv) and the error at every tone. The
+       wake bench steps the carrier phase by half a ripple period over two channels and
+       bounds the phases between by the always-on twin's ripple (H4), and reports the
+       worst (wake.err_db).
    * - R2
      - Widening rectifier 1 by 10 dB puts its knee near 212 mV and leaves a 20 dB gap
        above the knee of rectifier 2. The fit then misses by about 2.5 dB at 100 mV at
@@ -62,14 +61,13 @@ that made them.
        A second pole cannot remove it, because the first held node integrates the raw
        ripple.
      - Serious
-     - No filter removes the offset (the architecture, section Operation).
-       main_corners judges the held samples against a three-point fit, so the common
-       offset goes into D. ``scripts/envfit.py`` drives a duty-cycled two-pole model
-       with the static law of the instantaneous input.
+     - First a three-point fit in main_corners and a duty-cycled filter model in
+       ``scripts/envfit.py``. The window is now exactly one ripple period, over which the
+       offset goes, and envfit still drives its model with the static law of the
+       instantaneous input.
      - channel_steps and channel_am at typical. The same benches with the carrier phase
-       stepped over a ripple period run outside CI (``make phases``). The worst errors
-       were 0.12 dB (channel_steps, at 135 degrees) and 0.54 dB (channel_am, at 90
-       degrees), as recorded in the carrier-phase sweep page.
+       stepped over a ripple period run outside CI (``make phases``, the carrier-phase
+       sweep page).
    * - M1
      - The loop is connected about 381 us a frame and removes only 1 to 7 % of a C_F
        error each frame. A droop added in every sleep therefore builds up to 13 to 83
@@ -77,13 +75,17 @@ that made them.
      - Minor
      - C_F droop is budgeted at 0.15 mV per sleep (the architecture, section Budgets).
      - The hold bench prints cf_droop_mv, judged by the project row cf_droop with 3
-       mismatch samples at each corner (at most 0.019 mV, at ff_hot). The 50-frame run is not
-       built yet and is listed as pending.
+       mismatch samples at each corner. ``make frames50`` runs 50 duty-cycled frames at
+       1 mV at ff_hot with two mismatch samples (signoff draws no fewer), recorded in the
+       corner records page. Open: there C_F moved by -48 and -50 mV over the 50 frames,
+       about 1.2 mV a frame and still moving, and the held output alternated between odd
+       and even frames by 19 mV at first and 47 mV at the end (see H9).
    * - M2
      - At ss_cold the resistors and MIM run 15 % and 11.5 % high. A wait of 5 nominal
        time constants is then only 3.9 real ones and leaves about 1 dB at 100 mV.
      - Minor
-     - Tones are stepped upward and each lasts 12 carrier periods (8 ms). The bench
+     - Tones are stepped upward and each lasts four carrier periods (2.7 ms), about 29
+       time constants of one section at ss_cold. The bench
        prints settle_mv, the largest change between the last two period means of any
        tone.
      - Conformance at ss_cold.
@@ -100,8 +102,8 @@ that made them.
        envelope.
      - Minor
      - The envelope switches are stacked.
-     - The hold bench prints env_droop_mv and e1_droop_mv. At ff_hot ENV rises by
-       0.02 mV and E1 falls by 0.06 mV over the sleep.
+     - The hold bench prints every held node's droop across a sleep (droop_mv_e1 to
+       droop_mv_env) and the largest (droop_max_mv).
    * - M5
      - A hold-switch PMOS with its well on the gated rail forward-biases once VDDA
        floats in sleep, and drains INP, INN and C_F.
@@ -127,24 +129,20 @@ that made them.
        gain of only about 0.23 in the plan's numbers. An envelope fit made to the same
        run absorbs the loss and hides it.
      - Serious
-     - Open. Raising the poles to pass 200 Hz breaks the ripple limit of R1, because
-       the filter integrates only about 382 us a frame.
-     - The project row am_gain_200hz (channel_am.gain_200hz from
-       ``scripts/envfit.py``, at least 0.7) measures it and is listed as pending. At
-       typical the fitted filter passes 0.18 of the modulation.
+     - Superseded by W1: a window of one ripple period and ten buffered sections raise
+       the gain to 0.683, still under 0.7.
+     - The project row am_gain_200hz (channel_am.gain_200hz from ``scripts/envfit.py``,
+       at least 0.7), listed as pending with its figure.
    * - S2
      - Judging wake after one sleep from an always-on state misses the droop and
        frozen ripple that build up over many frames.
      - Serious
-     - The wake bench keeps enable high for 5.4 ms, runs six duty-cycled frames and
-       judges OUT 40 us after every wake, worst of all. Open: the held level creeps by
-       about 1 mV a frame towards a duty-cycled level set by the carrier phase, and the
-       worst wake gives 0.60, 0.92 and 0.66 dB at tt, ss_cold and ff_hot. Connecting
-       the envelope for a whole number of ripple periods a frame, as the case
-       suggests, changes the sequencer and needs a review of its own first. The row is
-       listed as pending.
-     - Row wake at every corner. The bench also prints err_first_db and err_last_db,
-       and the wake that was worst (worst_wake).
+     - The wake bench starts awake, hands over through the first window after reset
+       (H1), and judges OUT 40 us after each of six duty-cycled wakes, worst of all. The
+       creep that the first cut showed came from its 382 us window and is gone with the
+       one-ripple-period window.
+     - Row wake at every corner. The bench also prints every wake's error
+       (err_wake1_db to err_wake6_db) and the worst wake (worst_wake).
    * - S3
      - With matched devices C_F holds zero, so no bench shows the offset correction
        surviving sleep.
@@ -229,9 +227,10 @@ that made them.
      - Four carrier phases a quarter ripple period apart can read as little as 0.71 of the
        worst phase's wake error.
      - Serious
-     - The wake bench also takes the always-on twin's largest excursion from its mean
-       over one ripple period, which is the worst phase's error at the fixed point, and
-       judges the larger of that and the four measured phases.
+     - The wake bench takes the always-on twin's largest excursion from its mean over one
+       ripple period, which is the worst phase's error at the fixed point, and judges the
+       larger of that and two measured phases half a ripple period apart. Two phases
+       rather than four keep CI inside 30 minutes, and the bound covers the phases between.
      - Row wake (err_db, with err_phases_db and ripple_db printed beside it).
    * - H5
      - A dummy load switched by ISOLATE alone would hold SUM at VSS through sleep, with all
@@ -259,4 +258,18 @@ that made them.
      - The handover counts N_SETTLE and N_WINDOW like a normal wake.
      - The sequencer bench checks that the first window and every later window end at the
        same count after the first high enable sample.
+   * - H9
+     - Found by the 50-frame run rather than by the review. A window of one ripple period
+       is half a carrier period, and a 1 ms frame is one and a half carrier periods, so
+       alternate windows see opposite half cycles. The rectified sum repeats every ripple
+       period only without offset: with the untrimmed residual at 1 mV, alternate held
+       samples differed by 19 mV at ff_hot, and the offset loop, which integrates O5 over
+       half a carrier period in each window, walked C_F by about 1.2 mV a frame.
+     - Serious
+     - Open. The offset loop needs an error signal free of the half cycle, for example its
+       sense filtered over a whole carrier period on a held node, and the window's claim
+       of one ripple period holds only as far as the offsets are small. Both change the
+       plan and need a review of their own before they are built.
+     - ``make frames50`` (frames50.held_drift_mv, the change from frame 10 to frame 50),
+       recorded as a miss in the corner records page and listed in signoff/pending.
 

@@ -2,10 +2,11 @@
 
 surewake-logamp is a power-gated, five-stage subthreshold logarithmic amplifier channel on SKY130, a hard macro for the
 sound processor of a fully implantable cochlear implant. It converts the envelope of a 1.5 kHz carrier from 1 to
-100 mV peak into a held output voltage that follows the log of the input, about 14 mV/dB at typical. A sequencer powers
-the channel for 400 us of every 1 ms frame. In the 600 us of sleep the channel draws tens of picoamps, and its envelope
-filter, offset-loop filter and input gates keep their charge behind switches, so the channel wakes into the envelope
-it left and no loop has to settle again.
+100 mV peak into a held output voltage that follows the log of the input, about 13 mV/dB at typical. A sequencer powers
+the channel up in every 1 ms frame and connects its held nodes for exactly one period of the rectified carrier
+(333 us). In the rest of the frame the channel sleeps at well under a nanoamp, and its envelope filter, offset-loop
+filter and input gates keep their charge behind switches, so the channel wakes into the envelope it left and no loop
+has to settle again.
 
 ```
  INP ─┬─[R_IN]─ VCM            ┌──────────── offset loop (C_F held in sleep) ◄───────────┐
@@ -16,9 +17,15 @@ it left and no loop has to settle again.
  IN ─► rect 6 (degenerated top end)
  IN ─► rect 1    O1 ─► rect 2   O2 ─► rect 3   O3 ─► rect 4   O4 ─► rect 5
             └──────────┴─────────────┴──────┬───────┴──────────────┘
-                               SUM ─[S]─ E1 (R_SUM, C_E1) ─[R_E2, S]─ ENV (C_E2) ─[S_TH]─ OUT (C_H ∥ 1 pF)
+ SUM ─[S]─ E1 (R_SUM, C_E1) ─▷─[S, R_E2]─ E2 ─▷─ ... ─▷─[S, R_E10]─ ENV ─▷─ DRIVE ─[S_TH]─ OUT (C_H ∥ 1 pF)
  bias_ref: PMOS headers, beta multiplier, start-up          wake_sequencer: enable ─► SLEEP, ISOLATE, HOLD
 ```
+
+The envelope filter is ten held RC sections near 2.25 kHz at typical, each driven by a unity-gain follower, with
+every held node on 6.8 pF. Its poles come from `scripts/envelope_estimate.py`, which trades the held-sample gain at
+200 Hz against the ripple that the wake row sees at ff_hot. The limiting chain and its offset loop (`la_core`) are
+drawn in Magic by `layout/la_core.tcl`, with a common-centroid stage 1 quad and interdigitated loads, and every bench
+that includes the core simulates its extraction.
 
 ## Results
 
@@ -88,20 +95,31 @@ The top cell is `logamp_channel` in `cells/logamp_channel.spice`.
 All three controls low means awake, connected and tracking, which is also the DC operating point of every bench. The
 sequencer in `rtl/wake_sequencer.sv` drives them from one enable input and a 1 MHz clock.
 
-| phase | SLEEP | ISOLATE | HOLD |
-|---|---|---|---|
-| reset, run | 0 | 0 | 0 |
-| hold (first clock after enable falls) | 0 | 0 | 1 |
-| isolate (next clock) | 0 | 1 | 1 |
-| asleep (next clock) | 1 | 1 | 1 |
-| settle (enable seen high, N_SETTLE = 16 clocks) | 0 | 1 | 1 |
+| phase | SLEEP | ISOLATE | HOLD | what happens |
+|---|---|---|---|---|
+| awake after reset | 0 | 0 | 0 | the operating point; nothing is counted while enable stays high |
+| waiting | 0 | 0 | 0 | enable has fallen after reset; still connected until enable rises, or N_HANDOVER clocks (1024), then hold |
+| counting | 0 | 0 | 0 | enable rose while waiting; N_SETTLE clocks still connected, then the window |
+| asleep | 1 | 1 | 1 | headers off, VBN clamped low, every held node isolated |
+| settle | 0 | 1 | 1 | enable seen high after the two-flop synchroniser; N_SETTLE clocks (16) |
+| window | 0 | 0 | 0 | exactly N_WINDOW clocks (333); enable falling ends it at once |
+| hold | 0 | 0 | 1 | first clock after the window |
+| isolate | 0 | 1 | 1 | next clock, then asleep, whether enable is still high or not |
+
+The next window needs enable low, then high. OUT tracks from about 19.4 us after enable rises until 351 us, and the
+held nodes freeze at the same ripple phase at which the next window reconnects them, so the filter's state carries
+from frame to frame. The first window after reset ends at the same count after its enable rise, so the held nodes
+start duty cycling at that phase too. N_WINDOW is round(f_clk / (2 f_c)), so a channel for another band takes its own
+value. N_SETTLE must cover the reference's start-up (about 1.6 us at ss_cold) and the followers' settling after wake
+(about 4 us at ss_cold).
 
 ## Setting up and running
 
-The project needs the SKY130A PDK at `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, OpenROAD-flow-scripts at
-`$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the project's
-sign-off tool: it runs every bench at every corner and holds each figure to the specification's limits. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130A PDK at `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen,
+OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and the `signoff` command.
+`signoff` is the project's sign-off tool: it runs every bench at every corner, checks the drawn core's DRC and LVS,
+simulates its extraction and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 To run the main job, the whole channel under the 200 Hz AM stimulus at typical, with a plot of OUT against the input
 envelope in `doc/channel_am.png`:
@@ -112,21 +130,35 @@ python3 -m pip install -r requirements.txt && make main
 
 The plot is drawn in every case, and the command exits with status 1 as long as the open row am_gain_200hz misses.
 
-To run the tests (the script tests and the whole sign-off, as CI does):
+To run the tests (the script tests and the whole sign-off of every configuration in `signoff/`, as CI does):
 
 ```
 python3 -m pip install -r requirements.txt && make test
 ```
+
+Records too long for CI are make targets. Each writes its page in `doc/` or its listing in `build/`, misses included.
+
+| target | what it runs | where the result goes |
+|---|---|---|
+| `make phases` | channel_am and channel_steps at tt with the carrier phase at 0, 45, 90 and 135 degrees | `doc/phase_sweep.rst` |
+| `make detuned` | wake and channel_steps at tt with 1.45 and 1.55 kHz carriers | `doc/detuned.rst` |
+| `make crossings` | each block's shortest bench at the crossed corners of supply, temperature and passives | `build/crossings`, recorded in `doc/corners.rst` |
+| `make frames50` | 50 duty-cycled frames at 1 mV at ff_hot with mismatch (review finding M1) | `build/frames50`, recorded in `doc/corners.rst` |
+| `make stage-op` | every stage's common mode and tail V_DS at the three corners | `doc/stage_op.rst` |
+| `make layout`, `make layout-png` | the drawn core, and its picture | `build/layout`, `doc/la_core_layout.png` |
+
+The crossed corners and the 50-frame run are defined in `benches/records.toml`, which includes the main configuration.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `benches/` | ngspice decks, one a bench, and the sequencer drive `sequencer.inc` |
+| `benches/` | ngspice decks, one a bench, the sequencer drive `sequencer.inc`, and the configuration of the records |
+| `layout/` | the Magic script of the drawn core and its picture script |
 | `rtl/` | the wake sequencer and its d_cosim wrapper |
-| `scripts/` | `logfit.py` (log-law fit), `envfit.py` (duty-cycled envelope fit), `phase_sweep.py` and `stage_op.py` (the pages of `make phases` and `make stage-op`), the logic and flow command benches |
+| `scripts/` | the fits (`logfit.py`, `envfit.py`), the envelope estimate, the page writers (`sweep_page.py`, `stage_op.py`), the logic and flow command benches |
 | `flow/` | the OpenROAD configuration of the sequencer |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configurations of the channel and of the drawn core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, the sequencer testbenches and the planted faults |
-| `doc/` | the design review, the design notes, and the carrier-phase and stage operating-point pages, which `make phases` and `make stage-op` generate |
+| `doc/` | the design review, the design notes, the corner records and the pages of the make targets above |
