@@ -54,6 +54,9 @@ while frame <= 50
   if frame = 10
     let held_tenth = held
   end
+  if frame = 49
+    let held_before = held
+  end
   if frame > 1
     if abs(cf_mv - cf_previous) > cf_max_step_mv
       let cf_max_step_mv = abs(cf_mv - cf_previous)
@@ -65,8 +68,10 @@ end
 let held_last = held
 let cf_last_mv = cf_mv
 let cf_change_mv = cf_last_mv - cf_first_mv
-let held_drift_mv = 1000*(held_last - held_tenth)
+* compare frames of one parity, because alternate windows hold opposite carrier half cycles
+let held_drift_mv = 1000*abs(held_last - held_tenth)
 let held_total_mv = 1000*(held_last - held_first)
-print cf_first_mv cf_last_mv cf_change_mv cf_max_step_mv held_drift_mv held_total_mv
+let held_alternation_mv = 1000*abs(held_last - held_before)
+print cf_first_mv cf_last_mv cf_change_mv cf_max_step_mv held_drift_mv held_total_mv held_alternation_mv
 .endc
 .end

@@ -1,13 +1,19 @@
-Crossed corners and mismatch
-============================
+Corner records
+==============
 
-The specification's ranges are 1.62 to 1.98 V and 0 to 70 C. The sign-off corners pair
-slow transistors with the low supply and cold (ss_cold), and fast transistors with the
-high supply and heat (ff_hot), each with the resistors and capacitors that make its case
-worst. This page records the runs that cross those pairings, and the conformance bench
-with mismatch at the two outer sign-off corners. None of these runs is in CI.
+The sign-off corners pair slow transistors with the low supply and cold (ss_cold), and
+fast transistors with the high supply and heat (ff_hot), each with the resistors and
+capacitors that make its case worst. This page records the runs outside CI that close the
+corners: each block's shortest bench where the specification's ranges cross those pairings,
+conformance with ten mismatch samples at the two outer corners, and the 50-frame run of
+the offset loop. Every run below used la_core as its Magic extraction and the other blocks
+as their schematics. signoff prints "on the schematic" against every row even so.
 
-The crossed corners are defined in ``benches/records.toml``:
+Crossed corners
+---------------
+
+The crossed corners are defined in ``benches/records.toml``, which includes the main
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -38,314 +44,220 @@ The crossed corners are defined in ``benches/records.toml``:
      - 70
      - high
 
-Running the records
--------------------
-
-You run the shortest bench of each block at the crossed corners with ``make crossings``,
-which calls::
-
-    signoff sim benches/records.toml startup loop envelope noise hold supply stage_op \
-        conformance --corner ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh \
-        --samples 0 -j 6 --out build/crossings
-
-The mismatch record is run on its own, after the first has finished::
-
-    signoff sim signoff/logamp.toml conformance --corner ss_cold,ff_hot --samples 10 \
-        -j 6 --out build/corners_mismatch
-
-On six cores the crossings took about 7 minutes and the mismatch record about 13.
-``--corner`` replaces the corners of every row, so the rows that the specification sets
-at one corner (active_current and sleep_current at tt, hold_drift at ff_hot) are run at
-the crossed corners too. Read those figures as
-records, not as the specification's rows. ``--samples 0`` leaves out the rows that need
-mismatch (cf_droop and conformance_mismatch). Both commands exit with 1 while a row
-misses. Every run folder (``build/crossings/spec/BENCH/CORNER/``) keeps its deck, its
-netlists, ``run.log`` and, for conformance, ``tones.txt`` and the fit in ``post.log``.
-
-What was run
-------------
-
-Both records were run on 2026-12-23 at commit 213399d. The working tree had uncommitted
-changes in ``cells/`` (``envelope.spice``, ``logamp_channel.spice`` and
-``track_hold.spice`` modified, ``follower.spice`` new) and in ``benches/``
-(``channel_am.sp``, ``channel_steps.sp``, ``hold.sp``, ``stage_op.sp`` and ``wake.sp``
-modified, ``envelope.sp``, ``frames50.sp`` and ``records.toml`` new). The conformance
-testbench was as committed at 213399d, with twelve carrier periods a tone. Commit
-09c6733 later committed the cells as they were run and shortened the conformance
-testbench to six periods a tone, so a rerun at that commit does not repeat the
-conformance records exactly.
-
-la_core ran as its Magic extraction of ``build/layout/la_core.gds``, which netgen matched
-uniquely to the schematic in both runs. control_buffer, bias_ref, rectifier, track_hold
-and follower ran from their schematics, and the decks include envelope and
-logamp_channel from ``cells/``. Both runs used the same netlists. Note that signoff
-prints "on the schematic" against every row even so, while the ``cells.spice`` of every
-run folder holds la_core as extracted.
-
-Results at the crossed corners
-------------------------------
-
-The limit is the specification's. The worst figure is over the four crossed corners.
+``make crossings`` runs the startup, loop, envelope, noise, hold, supply, stage_op and
+conformance benches at these corners without mismatch. ``--corner`` replaces every row's
+corners, so the rows that the specification sets at one corner (the currents at tt,
+hold_drift at ff_hot) are records here, not the specification's rows. The table below was
+made by ``make crossings`` on 2026-12-23 at commit 32a7545. Every row is met at every
+crossed corner, and only the stretch row low_edge misses, as it does at the sign-off
+corners.
 
 .. list-table:: Rows at the crossed corners
    :header-rows: 1
 
-   * - Row (figure)
+   * - Row (unit)
      - Limit
      - ss_cold_hv
      - ff_hot_lv
      - ss_cold_rclow
      - ff_hot_rchigh
-     - Worst
    * - conformance (dB)
      - at most 2
      - 0.24
-     - 0.85
-     - 79.23
+     - 0.84
+     - 0.42
      - 0.56
-     - 79.23, missed
    * - low_edge, stretch (mV)
      - at most 0.3
-     - 0.562
+     - 0.56
      - 1.0
-     - 100
+     - 0.56
      - 1.0
-     - 100, missed
-   * - noise (uVrms)
+   * - noise, extracted core (uVrms)
      - at most 15
      - 6.69
      - 7.68
      - 6.64
      - 7.78
-     - 7.78
-   * - active_current (uA)
+   * - active_current, record (uA)
      - at most 30
-     - 10.72
-     - 15.64
-     - 14.23
-     - 11.77
-     - 15.64
-   * - sleep_current (nA)
+     - 10.7
+     - 15.6
+     - 14.2
+     - 11.8
+   * - sleep_current, record (nA)
      - at most 20
-     - 0.121
+     - 0.12
      - 0.093
      - 0.074
-     - 0.140
-     - 0.140
-   * - hold_drift (mV)
+     - 0.14
+   * - hold_drift, record (mV)
      - at most 10
-     - 0.129
-     - 0.539
-     - 0.105
-     - 0.455
-     - 0.539
+     - 0.13
+     - 0.55
+     - 0.11
+     - 0.46
    * - loop_stability (deg)
      - at least 60
-     - 89.73
-     - 89.94
-     - 89.67
-     - 89.97
-     - 89.67
+     - 89.7
+     - 89.9
+     - 89.7
+     - 90.0
    * - bias_startup (us)
      - at most 20
-     - 1.334
-     - 1.418
-     - 1.325
-     - 1.403
-     - 1.418
+     - 1.33
+     - 1.42
+     - 1.33
+     - 1.40
    * - follower_stability (deg)
      - at least 60
-     - 89.41
-     - 89.50
-     - 89.50
-     - 89.28
-     - 89.28
+     - 89.4
+     - 89.5
+     - 89.5
+     - 89.3
 
-The benches also print figures that no row reads. They are listed for the crossed
-corners below. The cf_droop figure is taken without mismatch here, so that C_F holds
-almost no correction.
+The stage operating point keeps its five common modes within 13.8 mV of each other and
+stage 1's tail at 0.42 V or more at every crossed corner. The largest envelope-node droop
+across a sleep is 0.92 mV (ff_hot_rchigh), inside the 1.5 mV budget, and C_F moves by
+6 uV or less without mismatch.
 
-.. list-table:: Other figures at the crossed corners
-   :header-rows: 1
+An earlier run of these benches, on 2026-12-23 at commit 213399d with conformance tones of
+twelve periods at 5 us steps, missed conformance at ss_cold_rclow by 79 dB. The transient
+had landed on a false solution of the res_xhigh_po body with R_IN at kilovolts. The
+conformance bench now takes 2 us steps, and the envelope cell holds the transient's
+operating point of E1, R_SUM and the dummy load near idle, because the same body also gave
+false operating points under mismatch (the design notes).
 
-   * - Figure
-     - ss_cold_hv
-     - ff_hot_lv
-     - ss_cold_rclow
-     - ff_hot_rchigh
-   * - conformance.slope_mv_per_db (mV/dB)
-     - 11.23
-     - 14.48
-     - 3.73
-     - 16.07
-   * - conformance.ripple_1mv_mv (mV)
-     - 2.70
-     - 15.76
-     - 14.91
-     - 2.92
-   * - stage_op.cm_spread_mv (mV)
-     - 13.78
-     - 2.59
-     - 12.97
-     - 3.28
-   * - smallest stage_op tail V_DS (V)
-     - 0.715
-     - 0.387
-     - 0.402
-     - 0.700
-   * - hold.cf_droop_mv (mV)
-     - 0.004
-     - 0.014
-     - 0.008
-     - 0.010
-   * - envelope.pole1_hz (Hz)
-     - 1812
-     - 3105
-     - 3102
-     - 1813
+Conformance under mismatch at the outer corners
+-----------------------------------------------
 
-The common modes stay within the 20 mV that ``doc/stage_op.rst`` asks for. With low
-resistors and capacitors the envelope poles move up to about 3.1 kHz, so the ripple at
-ENV with a 1 mV tone rises to about 15 mV, and conformance at ff_hot_lv still holds with
-0.85 dB.
+The row conformance_mismatch runs its ten samples at tt. These ten samples at ss_cold and
+ff_hot were run once with::
 
-Results with mismatch
----------------------
+    signoff sim signoff/logamp.toml conformance --corner ss_cold,ff_hot --samples 10 \
+        -j 5 --out build/corners_mismatch
 
-Sample N runs with ngspice seed N at both corners.
-Without mismatch conformance is 0.41 dB at ss_cold and 0.55 dB at ff_hot, with low edges
-of 0.562 and 1.0 mV.
+on 2026-12-23 at commit 32a7545 (the cells and benches as committed there). The worst
+sample exceeds 1.5 dB at both corners, so the project rows conformance_mismatch_ss_cold and
+conformance_mismatch_ff_hot run samples 1 to 5 there on every landing.
 
-.. list-table:: Worst sample of conformance_mismatch (at most 2 dB)
-   :header-rows: 1
-
-   * - Corner
-     - Row as signoff reports it
-     - Worst of the measured samples
-     - Worst sample with a valid operating point
-   * - ss_cold
-     - not measured (sample 6 gave no value)
-     - 19.52 dB, sample 3
-     - 1.91 dB, sample 5
-   * - ff_hot
-     - not measured (samples 3 and 8 gave no value)
-     - 102.32 dB, sample 2
-     - 1.77 dB, sample 5
-
-.. list-table:: Every sample, err_db (dB) and low_edge_mv (mV)
+.. list-table:: err_db (dB) and low_edge_mv (mV) of each sample
    :header-rows: 1
 
    * - Sample
      - ss_cold err_db
-     - ss_cold low_edge_mv
+     - ss_cold low_edge
      - ff_hot err_db
-     - ff_hot low_edge_mv
+     - ff_hot low_edge
+   * - none
+     - 0.41
+     - 0.56
+     - 0.55
+     - 0.56
    * - 1
-     - 0.518
+     - 0.51
      - 1.0
-     - 0.317
+     - 0.32
      - 1.0
    * - 2
-     - 0.387
-     - 0.562
-     - 102.32 (a)
-     - 100 (a)
+     - 0.39
+     - 0.56
+     - 0.57
+     - 0.56
    * - 3
-     - 19.52 (b)
-     - 100 (b)
-     - no value (c)
-     - no value (c)
+     - 0.50
+     - 0.32
+     - 0.18
+     - 0.56
    * - 4
-     - 0.427
-     - 0.562
-     - 0.536
-     - 0.562
+     - 0.41
+     - 0.56
+     - 0.52
+     - 0.56
    * - 5
-     - 1.913
+     - 1.89
      - 1.0
-     - 1.766
+     - 1.75
      - 1.0
    * - 6
-     - no value (c)
-     - no value (c)
-     - 0.780
-     - 0.562
+     - 0.78
+     - 0.56
+     - 0.78
+     - 0.56
    * - 7
-     - 0.635
-     - 0.562
-     - 0.298
-     - 0.562
+     - no value (0.62 fitted by hand)
+     - no value (0.56)
+     - 0.29
+     - 0.56
    * - 8
-     - 0.497
+     - 0.49
      - 1.0
-     - no value (c)
-     - no value (c)
+     - 0.53
+     - 1.0
    * - 9
-     - 0.918
+     - 0.89
      - 1.0
-     - 0.970
+     - 0.95
      - 1.0
    * - 10
-     - 13.33 (b)
-     - 100 (b)
-     - 0.636
-     - 0.562
+     - 0.47
+     - 0.56
+     - 0.64
+     - 0.56
 
-The marks are explained under the misses below: (a) a jump of the inputs during the
-100 mV tone, (b) a false operating point, (c) an error line from the first operating
-point attempt.
+Sample 5 is the worst at both corners, 1.89 dB at ss_cold and 1.75 dB at ff_hot, within the
+2 dB limit. Its error sits at the 1 mV tone, where the loop's untrimmed residual offset is
+largest against the signal. Sample 7 at ss_cold gave no value: ngspice printed
+"Error: 1.50618e+230, 2 out of range for ^" on its first Newton step of the operating point,
+an overflow of the res_xhigh_po body, and signoff voids any run with an error line. The
+transient then ran to the end, and ``scripts/logfit.py conformance`` on its tones.txt gives
+0.62 dB, a figure from outside the sign-off. Because signoff cannot judge a voided run, the
+row reads "not measured" for this record.
 
-Misses
-------
+Offset loop over 50 frames
+--------------------------
 
-conformance at ss_cold_rclow
-    The row misses by 77.2 dB (79.23 dB against 2 dB), and low_edge is 100 mV. The
-    figure is a simulator fault, not the channel. At 91.33 ms, during the 100 mV tone,
-    the transient jumps in one step to a solution in which the res_xhigh_po units of
-    R_IN sit at up to 5.5 kV, VCM at -0.95 V and INP and INN at 2.47 V, 0.85 V above VDD.
-    VDD then sinks 2.96 mA. The stages lose their input, OUT falls to 0.093 V, its level
-    with no input, and the fit through that tone brings the slope to 3.73 mV/dB, so every
-    tone misses. The tones from 1 to 56 mV alone fit within 0.46 dB at 10.1 mV/dB. The
-    same deck with its maximum step cut from 5 to 2 us and run outside signoff gives
-    0.43 dB and a low edge of 0.562 mV.
+Review finding M1 asks how the offset store behaves over many duty-cycled frames.
+``make frames50`` runs one channel at 1 mV at ff_hot through 50 frames after the handover
+window, with two mismatch samples (signoff draws no fewer than two), and lists the held
+OUT and the C_F difference late in every sleep in ``build/frames50``.
 
-conformance_mismatch at ss_cold and ff_hot
-    The row is not measured, because three runs gave no value, and three of the measured
-    samples are far outside the limit for the reasons below. The samples with a valid
-    operating point meet it, the worst being sample 5 with 1.91 dB at ss_cold and
-    1.77 dB at ff_hot. Both worst errors are at the 1 mV tone, because with this draw the
-    smallest tones sit higher (OUT is 0.131 V at 0.18 mV against 0.101 V without
-    mismatch at ss_cold), so that sample leaves only 0.09 dB of margin.
+The run was made by ``make frames50`` on 2026-12-23 at commit 32a7545. It misses.
 
-    (a) ff_hot sample 2 shows the same jump as ss_cold_rclow. At 93.665 ms, during the
-    100 mV tone, INP and INN step from 1.29 V to 2.58 V and OUT falls to 0.146 V. The
-    R_IN units were not probed in that run. With a 2 us step the same deck gives
-    0.57 dB.
+.. list-table:: 50 frames at 1 mV, ff_hot
+   :header-rows: 1
 
-    (b) ss_cold samples 3 and 10 start from a false DC operating point, in which the
-    R_SUM units of the envelope sit at kilovolts (RSUM1 at 5276 V, FOOT at 25.7 V) and E1
-    at -1.05 V. OUT then stays at 0.090 V (sample 3) or 0.083 V (sample 10) for every
-    tone. The nodesets in ``cells/envelope.spice`` do not prevent it. With source
-    stepping in place of gmin stepping (``.option gminsteps=0``) sample 3 settles at
-    E1 = 63 mV and gives 0.51 dB with a low edge of 0.316 mV, and sample 10 settles at
-    E1 = 76 mV and gives 0.46 dB with a low edge of 0.562 mV.
+   * - Figure
+     - Sample 1
+     - Sample 2
+   * - C_F difference at frame 1 (mV)
+     - +15.5
+     - -22.5
+   * - C_F difference at frame 50 (mV)
+     - -34.4
+     - -70.2
+   * - largest C_F step between frames (mV)
+     - 3.0
+     - 2.7
+   * - held OUT, frame 1 and frame 2 (V)
+     - 0.226, 0.207
+     - 0.340, 0.325
+   * - held OUT, frame 49 and frame 50 (V)
+     - 0.245, 0.197
+     - 0.350, 0.320
+   * - held_drift_mv, frame 10 to frame 50 (limit 7 mV)
+     - 8.14
+     - 5.34
+   * - held_alternation_mv, frame 49 to frame 50
+     - 48.2
+     - 29.9
 
-    (c) In ss_cold sample 6 and ff_hot samples 3 and 8, ngspice prints an error such as
-    ``Error: 7.23656e+207, 2 out of range for ^`` on its first Newton attempt at the
-    operating point. That is the squared voltage term of a res_xhigh_po body
-    overflowing on a step far from the solution. Gmin stepping then finds a valid point
-    and the transient completes, but signoff rejects a run whose log has an error line,
-    so the fit was not run. Fitting their ``tones.txt`` by hand with
-    ``scripts/logfit.py conformance`` gives 0.78, 0.19 and 0.53 dB.
-
-low_edge
-    The stretch row asks for 0.3 mV and is missed at every corner run. The low edge is
-    0.562 mV at ss_cold_hv and 1.0 mV at ff_hot_lv and ff_hot_rchigh, and it is 0.562 or
-    1.0 mV in every valid mismatch sample.
-
-The res_xhigh_po body in the sky130 models scales its resistance by a voltage term that
-falls with the voltage across it and turns negative above about 940 V across a
-105 um unit. That gives the circuit solutions at kilovolts, and a Newton step that lands
-near them can stay there. Note that a run in such a state still prints every figure, so
-an err_db far above a few dB, or a node outside the rails in ``run.log``, must be checked
-before a figure is read as the channel's.
+C_F walks by about 1.2 mV a frame in both samples and has not settled after 50 frames,
+and the held output alternates between odd and even frames, by 19 mV at first and 48 mV at
+the end in sample 1. A window holds one ripple period, half a carrier period, and a frame
+holds one and a half carrier periods, so alternate windows hold opposite half cycles. With
+the loop's untrimmed residual offset the two halves rectify differently at 1 mV, and the
+offset loop, which integrates O5 over the half cycle of each window, takes a kick each
+window that the next does not cancel. The project row frames50_drift of
+``benches/records.toml`` misses in sample 1. The finding is H9 of the design review, and
+the item stays open in signoff/pending.

@@ -85,6 +85,18 @@ switches driven by ISOLATE and SLEEPB, so it waits near E1's level, and the step
 window fell to 0.17 mV at ss_cold. The switch is open in sleep, so SUM is not held at VSS
 with all of E1 across the open S1.
 
+Alternate half cycles in the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window is one ripple period, which is half a carrier period, and a 1 ms frame is one
+and a half carrier periods, so alternate windows hold opposite half cycles of the carrier.
+Without offset the halves rectify alike. With the untrimmed residual at 1 mV the 50-frame
+run at ff_hot held samples that alternated by 19 mV between odd and even frames, and the
+offset loop, whose sense integrates O5 over half a carrier period in each window, walked
+C_F by about 1.2 mV a frame. channel_steps sees the same at ff_hot without mismatch, 7 mV
+between its two held samples at 1 mV. This is open (design review H9): a fix changes the
+plan and gets its own review first.
+
 Handover after reset
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -212,6 +224,25 @@ d_cosim output delay is now 0.9 us and the largest time step of every sequencer 
 channel 0.9 us after each clock edge. On the six-channel wake bench, a 1 ns delay with
 2 us steps gave 62 reversals, a 0.9 us delay with 2 us steps gave 7, and a 0.9 us delay
 with 1 us steps gave none.
+
+False solutions of res_xhigh_po
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The res_xhigh_po body's resistance falls with the voltage across it and turns negative at
+kilovolts, which gives the circuit solutions that Newton can land on. Three kinds were met
+on the conformance bench, all in mismatch samples or crossed corners, and all with
+signoff's HSPICE compatibility mode (a rerun without signoff's start-up file did not show
+them):
+
+1. A transient operating point with R_SUM at 5 kV and E1 at -1 V, after which OUT stayed
+   flat at 86 mV for every tone (tt, sample 6). The envelope cell now solves the
+   transient's operating point with E1, R_SUM and the dummy load held near their idle
+   levels (``.ic``). They are released at the first step.
+2. A step of the 100 mV tone that jumped to R_IN at kilovolts, with 5 us steps
+   (ss_cold_rclow). The conformance bench now takes 2 us steps, which did not show it.
+3. An overflow on the first Newton step of the operating point ("out of range for ^").
+   The run goes on to a good operating point, but signoff voids any run with an error line.
+   One sample of the ten at ss_cold still does this (the corner records page).
 
 Operating point of the envelope resistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

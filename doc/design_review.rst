@@ -197,7 +197,8 @@ that made them.
      - None in the circuit. Faster poles, which am_gain_200hz asks for, raise the ripple
        that a detuned carrier freezes, so the two pull against each other.
      - ``make detuned`` runs wake and channel_steps at 1.45 and 1.55 kHz and writes the
-       detuned-carrier page.
+       page of carriers off the centre: the wake error reads 0.80 and 0.90 dB there,
+       against 0.07 dB at 1.5 kHz (tt), while channel_steps stays within 0.25 dB.
    * - H1
      - The way out of the awake state after reset was undefined for enable low at reset,
        which could keep a disabled channel awake or start a window at an arbitrary phase.

@@ -1,40 +1,18 @@
 Carrier-phase sweep
 ===================
 
-The envelope filter integrates only while the channel is connected, about 382 us of
-every 1 ms frame, or 1.15 periods of the 3 kHz rectified ripple. The held sample
-therefore carries an offset set by the carrier phase against the frame.
-channel_steps judges its held samples against a line fitted through them, and
-channel_am against a duty-cycled filter model driven by the instantaneous input.
-This page records both benches at typical with the carrier phase stepped over one
-ripple period, which is half a carrier period. The rows main_corners and
-main_typical allow an error of at most 2.0 dB, and am_gain_200hz asks for a
-gain of at least 0.7.
+The window sequencer connects the envelope filter for 333 us of every 1 ms frame, one
+period of the 3 kHz rectified ripple, so the held samples should not depend on the
+carrier phase against the frame. This page records channel_steps and channel_am at
+typical with the carrier phase stepped over one ripple period (half a carrier period).
+The rows main_corners and main_typical allow at most 2 dB, and the project row
+am_gain_200hz asks for at least 0.7. Each bench's post step fits the record with the
+carrier phase that the deck wrote beside it.
 
-Running the sweep
------------------
+The table below was made by make phases (2026-12-23, commit 32a7545), at tt, with
+la_core from its extraction and the other blocks from their schematics.
 
-Both decks take the carrier phase at t = 0 from ``.param carrier_phase`` in degrees.
-Its default is 0, which the sign-off runs use. You regenerate this page with
-``make phases``, which runs ``python3 scripts/phase_sweep.py``. The script makes one
-call a run, at most two at a time::
-
-    signoff sim signoff/logamp.toml BENCH --corner tt --at carrier_phase=PHASE -j 1 \
-        --out build/phases/BENCH_PHASE
-
-channel_steps is fitted by ``scripts/logfit.py steps`` on its held samples. The
-post step of channel_am in the sign-off configuration assumes a phase of 0, so
-every am.txt is fitted again with
-``scripts/envfit.py --am-phase -90 --carrier-phase PHASE``. Each fit's output
-is kept in ``build/phases/BENCH_PHASE/fit.log``.
-
-Results
--------
-
-The sweep below was run on 2026-12-23 with ``make phases``, at the tt corner
-on the schematic.
-
-.. list-table:: Error and AM gain at each carrier phase
+.. list-table:: Carrier-phase sweep
    :header-rows: 1
 
    * - Carrier phase (degrees)
@@ -42,22 +20,18 @@ on the schematic.
      - channel_am err_db (dB)
      - channel_am gain_200hz
    * - 0
-     - 0.12
-     - 0.10
-     - 0.185
+     - 0.193
+     - 0.376
+     - 0.682
    * - 45
-     - 0.09
-     - 0.46
-     - 0.150
+     - 0.202
+     - 0.364
+     - 0.683
    * - 90
-     - 0.08
-     - 0.54
-     - 0.141
+     - 0.206
+     - 0.109
+     - 0.683
    * - 135
-     - 0.12
-     - 0.47
-     - 0.150
-
-Over the four phases channel_steps err_db runs from 0.08 to 0.12 dB, channel_am err_db
-from 0.10 to 0.54 dB, and gain_200hz from 0.141 to 0.185. Every err_db is within 2.0 dB.
-gain_200hz is below 0.7 at every phase.
+     - 0.188
+     - 0.105
+     - 0.683

@@ -95,8 +95,9 @@ def write_page(kind, values, corners, run, output):
 
     lines = [page["title"], "=" * len(page["title"]), ""]
     lines += [page["text"], ""]
-    lines += [textwrap.fill(f"The table below was made by {run}, at {', '.join(sorted(corners))} "
-                            "on the schematic.", width=88), ""]
+    lines += [textwrap.fill(f"The table below was made by {run}, at {', '.join(sorted(corners))}, "
+                            "with la_core from its extraction and the other blocks from their "
+                            "schematics.", width=88), ""]
     lines += [f".. list-table:: {page['title']}", "   :header-rows: 1", ""]
     lines += [f"   * - {page['heading']}"] + [f"     - {label}" for _, label in page["rows"]]
     for point in points:
