@@ -109,8 +109,8 @@ that made them.
        floats in sleep, and drains INP, INN and C_F.
      - Minor
      - Every hold-switch PMOS has its well on VDD.
-     - The hold bench prints vdda_end and cf_droop_mv. At ff_hot VDDA is 0.54 V asleep
-       and C_F changes by 0.004 mV.
+     - The hold bench prints vdda_end and cf_droop_mv. In the CI run of commit 33d23fd,
+       at ff_hot VDDA is 0.56 V asleep and C_F changes by 0.003 mV.
    * - M6
      - The synchroniser and 16 settle clocks put track at about 19 us, beyond the 15 us
        stretch.
@@ -179,8 +179,9 @@ that made them.
      - Serious
      - ENV's own follower drives S_TH through DRIVE, so OUT's droop never reaches a held
        node.
-     - The hold bench prints OUT's drift over the real 668 us hold (drift_hold_mv) and
-       every envelope node's droop, and the wake bench judges after real holds.
+     - The hold bench prints OUT's drift over the real 668 us hold (drift_hold_mv, 0.55 mV
+       at ff_hot in the CI run of commit 33d23fd) and every envelope node's droop (at most
+       0.49 mV there), and the wake bench judges after real holds.
    * - W4
      - A window counted after reset would put every bench to sleep 336 us after reset,
        and the first wakes would read 19, 5, 0.8 and 0.1 dB.

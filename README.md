@@ -29,54 +29,67 @@ that includes the core simulates its extraction.
 
 ## Results
 
-All figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads), because the
-core is not drawn yet. They were made by `.ci/run` on a clean clone of commit 1abc852 on 2026-12-23, whose
-`signoff run signoff/logamp.toml` ended in SIGNOFF OPEN, and CI makes them again on every run. Mismatch rows give the
-worst sample. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot
-(1.98 V, 70 C, low).
+The figures below were made by `.ci/run` on a clean clone of commit 33d23fd on 2026-12-23, which took 900 s on
+8 cores. `signoff run signoff/la_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its
+layout fault) and `signoff run signoff/logamp.toml` in SIGNOFF OPEN, and CI makes them again on every run. Every row
+whose bench includes the limiting core runs on its Magic extraction (capacitance only), with the other blocks from
+their schematics with junction areas and estimated wire loads; signoff still prints "on the schematic" beside them.
+loop_stability breaks the offset loop inside its own copy of the schematic stages, and bias_startup and
+follower_stability simulate their blocks' schematics alone. Mismatch rows give the worst sample. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conformance, 1 to 100 mV | at most 2 dB | 0.34 | 0.29 | 0.44 | met |
-| conformance_mismatch, 10 samples | at most 2 dB | 1.36 | | | met |
-| wake, 40 us after enable, worst of six duty-cycled wakes at 10 mV | at most 0.5 dB | 0.60 | 0.92 | 0.66 | pending: missed |
-| noise, 10 Hz to 10 kHz, input-referred | at most 15 uVrms | 7.1 | 7.0 | 7.4 | met (schematic, not the extracted core) |
-| active_current | at most 30 uA | 12.1 | | | met |
-| sleep_current | at most 20 nA | 0.034 | | | met |
-| hold_drift, 600 us | at most 10 mV | | | 0.051 | met |
+| conformance, 1 to 100 mV | at most 2 dB | 0.44 | 0.41 | 0.55 | met |
+| conformance_mismatch, 10 samples | at most 2 dB | 1.79 | | | met |
+| wake, 40 us after enable, worst of six wakes at 10 mV | at most 0.5 dB | 0.071 | 0.108 | 0.297 | met |
+| noise, 10 Hz to 10 kHz, input-referred, extracted core | at most 15 uVrms | 7.11 | 6.98 | 7.39 | met |
+| active_current | at most 30 uA | 12.5 | | | met |
+| sleep_current | at most 20 nA | 0.091 | | | met |
+| hold_drift, 600 us | at most 10 mV | | | 0.52 | met |
 | model, Verilog-A against transistors | at most 0.5 dB | | | | pending: no model yet |
-| main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.10 | | | met |
-| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.12 | 0.060 | 0.27 | met |
-| loop_stability, phase margin | at least 60 deg | 89.9 | 89.8 | 89.8 | met |
+| main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.38 | | | met |
+| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.19 | 0.097 | 0.41 | met |
+| loop_stability, phase margin | at least 60 deg | 89.9 | 89.9 | 89.8 | met |
 | bias_startup | at most 20 us | 1.32 | 1.58 | 1.16 | met |
 | seq_bench, failures | 0 | 0 | | | met |
 | seq_reset, unknown outputs | 0 | 0 | | | met |
 | flow_route, violations | 0 | 0 | | | met |
-| flow_setup, worst slack | at least 0 ns | 9.50 | | | met |
-| flow_hold, worst slack | at least 0 ns | 0.138 | | | met |
+| flow_setup, worst slack | at least 0 ns | 9.51 | | | met |
+| flow_hold, worst slack | at least 0 ns | 0.164 | | | met |
 | low_edge (stretch) | at most 0.3 mV | 0.56 | 0.56 | 0.56 | missed, gates nothing |
-| fast_wake (stretch) | at most 15 us | over 100 | 19.4 | over 100 | missed, gates nothing |
-| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.009 | 0.007 | 0.019 | met |
-| am_gain_200hz (project) | at least 0.7 | 0.18 | | | pending: still open |
+| fast_wake (stretch) | at most 15 us | 19.4 | 19.4 | 19.4 | missed, gates nothing |
+| am_gain_200hz (project) | at least 0.7 | 0.682 | | | pending: missed after three attempts |
+| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | 1.89 | | met |
+| conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 1.75 | met |
+| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.009 | 0.007 | 0.018 | met |
+| follower_stability (project), phase margin | at least 60 deg | 89.3 | 89.7 | 89.1 | met |
+| wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.023 | 0.005 | 0.037 | met |
+| seq_reset_awake (project), failures | 0 | 0 | | | met |
+| core_noise (la_core.toml), extracted core alone | at most 15 uVrms | 7.10 | 6.98 | 7.39 | met |
 
-The whole channel follows a 200 Hz AM envelope only weakly when it is duty-cycled, because the envelope filter
-integrates for about 382 us of each frame. main_typical meets its limit because its envelope model is fitted to the
-same run, and the project row am_gain_200hz shows the loss (0.18 against 0.7). The plot below, made by `make main`,
-shows OUT, the fitted model and the input envelope.
+The wake row takes the worse of two measured carrier phases and the always-on twin's own ripple, which bounds every
+phase in between. At ff_hot the ripple (0.30 dB) sets it. The fast_wake stretch reads the time at which OUT starts to
+track, 19.4 us after enable, because the output is already within 0.5 dB then.
+
+The held samples follow 0.68 of a 200 Hz modulation (am_gain_200hz). Ten sections near 2.4 kHz met the project's
+0.7 in simulation, but res_xhigh_po's temperature coefficient, which ngspice drops, would then put the wake row over
+its limit at ff_hot, so the poles sit at 2.25 kHz and the row stays open with three recorded attempts (design notes,
+Held-sample gain against ripple). The plot below, made by `make main` on commit ff9edb2, shows OUT, the fitted
+filter model and the input envelope.
 
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
 
-The wake row is judged 40 us after each of six wakes that follow one another at the 1 ms frame, at four carrier
-phases, against an always-on twin. The held level creeps by about 1 mV a frame towards a duty-cycled level that the
-carrier phase against the frame sets, and the first wake at ss_cold sits low, so the worst wake misses the limit at
-every corner (see the design notes). The wake bench records 100 us after its last wake, and fast_wake reads 100 us
-when a phase is still 0.5 dB or more off at the end of that record, so "over 100" means that the output had not
-settled by then.
+Records outside CI are in `doc/`: the crossed corners, ten mismatch samples at ss_cold and ff_hot and the 50-frame
+run in `corners.rst`, the carrier-phase sweep in `phase_sweep.rst` and carriers off the centre in `detuned.rst`. Every
+crossed corner meets its rows. The 50-frame run at 1 mV misses: alternate windows hold opposite carrier half cycles,
+so with the untrimmed offset the held output alternates between odd and even frames and C_F walks about 1.2 mV a frame
+(design review H9). A carrier of 1.45 or 1.55 kHz wakes 0.80 to 0.90 dB off, because the window is then not a whole
+ripple period.
 
-`signoff/pending` lists every open item: the three rows above, the Verilog-A model, the drawn core and its extraction,
-the layout and model faults, the 50-frame offset-loop run, the runs at the crossed corners and the datasheet. The design
-review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the failures met
-during design are in `doc/design_notes.rst`.
+`signoff/pending` lists every open item: the model row and the Verilog-A model, am_gain_200hz, the 50-frame run, the
+model fault and the datasheet. The design review, with the test that covers each finding, is in
+`doc/design_review.rst`, and the failures met during design are in `doc/design_notes.rst`.
 
 ## Ports
 
@@ -87,7 +100,7 @@ The top cell is `logamp_channel` in `cells/logamp_channel.spice`.
 | VDD | supply | 1.62 to 1.98 V; feeds the headers, the control buffers and every hold-switch well |
 | VSS | ground | |
 | INP, INN | input | the sensor, a floating two-terminal source (1 nF piezoelectric cantilever) |
-| OUT | output | held envelope, about 0.15 V at 1 mV to 0.65 V at 100 mV at typical, for a 1 pF load |
+| OUT | output | held envelope, about 0.20 V at 1 mV to 0.70 V at 100 mV at typical, for a 1 pF load |
 | SLEEP | input | high: headers off, VBN clamped low |
 | ISOLATE | input | high: envelope filter, C_F and input gates cut from their drivers |
 | HOLD | input | high: OUT holds |
