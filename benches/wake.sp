@@ -78,7 +78,7 @@ meas tran track_at when v(hold)=$&vmid fall=last
 let track_us = 1e6*(track_at - 8m)
 
 * judge OUT 40 us after every wake, worst of the two phases and the six wakes
-* Wakes differ: the first follows the handover from the awake start, the last five duty-cycled frames.
+* Wakes differ: the first follows the handover window, the last follows five duty-cycled frames.
 let err_db = 0
 let err_first_db = 0
 let err_last_db = 0
