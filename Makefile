@@ -1,6 +1,7 @@
 # surewake-logamp build
 
 IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 
 BUILD := build/rtl
 RTL := rtl/wake_sequencer.sv
@@ -11,9 +12,17 @@ LAYOUT := build/layout
 GDS := $(LAYOUT)/la_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test main phases detuned frames50 crossings stage-op seq-reset seq-bench flow clean
+.PHONY: all test main phases detuned frames50 crossings stage-op datasheet-plots seq-reset seq-bench flow clean
+.PHONY: model-params model-records model-transfer model-am-gain model-phase model-carriers
 
-all: $(COSIM) $(RESET_TB) $(BENCH_TB)
+OSDI := build/model/logamp_channel.osdi
+
+all: $(COSIM) $(RESET_TB) $(BENCH_TB) $(OSDI)
+
+# Compile the channel's Verilog-A model for ngspice
+$(OSDI): model/logamp_channel.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 $(COSIM): $(RTL) rtl/wake_sequencer_cosim.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s wake_sequencer_cosim -o $@ $^
@@ -98,6 +107,29 @@ stage-op: $(GDS)
 		--out $(STAGE_OP)/run > $(STAGE_OP)/listing.txt || { cat $(STAGE_OP)/listing.txt; exit 1; }
 	cat $(STAGE_OP)/listing.txt
 	python3 scripts/stage_op.py $(STAGE_OP)/listing.txt doc/stage_op.rst
+
+# Draw the datasheet's plots into doc/datasheet/ from a finished sign-off run
+# DATASHEET_RUN may list several folders: the first that holds a bench at a corner is used.
+DATASHEET_RUN ?= build/signoff/logamp
+
+datasheet-plots:
+	python3 scripts/datasheet_plots.py $(addprefix --run ,$(DATASHEET_RUN))
+
+# Make the Verilog-A model's records outside CI and write their pages and tables in doc/
+# Each record first reruns the model bench that fits the parameters (signoff sim ... model, in
+# build/records_model/params) when the model, its bench or the cells changed, and model-params
+# reruns it always. A failed simulation or fit, or a parameters' run that did not pass, ends
+# the record with exit 1 after its page is written. A missed limit is stated on the page.
+MODEL_RECORDS := model-transfer model-am-gain model-phase model-carriers
+
+model-params: $(OSDI) $(COSIM) $(GDS)
+	python3 scripts/model_records.py params
+
+model-records: $(OSDI) $(COSIM) $(GDS)
+	python3 scripts/model_records.py $(MODEL_RECORDS:model-%=%)
+
+$(MODEL_RECORDS): $(OSDI) $(COSIM) $(GDS)
+	python3 scripts/model_records.py $(@:model-%=%)
 
 $(BUILD):
 	mkdir -p $@

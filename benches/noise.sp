@@ -51,5 +51,11 @@ let vn_sim_uvrms = 1e6*noise2.vn_sim
 let vn_rin_uvrms = 1e6*vn_rin
 let r_in_mohm = op1.r_in/1e6
 print vn_uvrms vn_sim_uvrms vn_rin_uvrms r_in_mohm
+
+* write the input-referred density with R_IN's part for the datasheet plot
+* The plot names follow the analyses above: noise1 holds the spectrum, ac3 the second ac.
+setplot noise1
+let vn_density = sqrt(inoise_spectrum^2 + ac3.density)
+wrdata noise_density.txt vn_density
 .endc
 .end

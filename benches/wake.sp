@@ -143,5 +143,16 @@ end
 let settle_us = 1e6*(settle_at - 8m)
 print err_db err_phases_db ripple_db err_first_db err_last_db worst_wake settle_us slope_mv_per_db
 print track_us twin_first_mv
+
+* write the last wake and the twin from 7.3 ms for the datasheet plot
+* cutout takes its start from the vector cut-tstart, not from an argument.
+echo "# steady_v $&steady" > wake.txt
+echo "# slope_v_per_db $&scale" >> wake.txt
+let cut-tstart = 7.3m
+cutout
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+wrdata wake.txt v(enable) v(hold) v(out1) v(out2) v(out3)
 .endc
 .end

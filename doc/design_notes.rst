@@ -282,6 +282,64 @@ the deck shrinks the capacitors to 1 pF with ``alter`` before the transient. Eac
 under test also has a reference of its own, because a 1 A test source on a shared VBN
 broke the other loop-gain measurements.
 
+Channel model
+-------------
+
+The Verilog-A model (``model/logamp_channel.va``) takes every parameter from block runs
+that ``scripts/model_bench.py`` makes at the corner. The notes below mend failures of its
+first runs. The figures come from ``signoff sim signoff/logamp.toml model`` at each corner,
+run on the working tree before the model was first committed.
+
+Follower law
+~~~~~~~~~~~~
+
+The first model gave each follower its input plus a quadratic error, fitted to the static
+sweep of the envelope cell. The residual was up to 0.5 mV a follower, and ten followers in
+series put DRIVE up to 5 mV off, 0.4 dB at the slope of ss_cold. The law is now a quartic
+error above a soft floor, whose residual stays under 0.1 mV a follower from 0.1 to 1.2 V,
+and the fit fails above 2 mV. The model error at ss_cold fell from 0.40 to 0.18 dB.
+
+Follower span
+~~~~~~~~~~~~~
+
+At ss_cold the followers stop at about 1.39 V, and one law fitted over the whole sweep
+missed the top by 212 mV. The fit now ends where the first follower leaves the law by
+10 mV, and the model holds each follower's input to that span.
+
+Input common mode while isolated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ISOLATE high the model's INP and INN had nothing to ground but 1e15 ohm, so the
+sensor's source, INN and the 1 nF formed an island whose common mode had no capacitance.
+ngspice stopped with "timestep too small" when R_IN reconnected. The model now puts c_in
+(0.3 pF, about the gate area of stage 1 in weak inversion) from each input to VSS. Only
+the common mode sees it.
+
+Start-up file in the run folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice reads a ``.spiceinit`` in its working folder before the one in
+SPICE_USERINIT_DIR, so a stray copy without the ``osdi`` line made every model deck fail
+with "Unknown model type logamp_channel". The model bench writes the start-up file into
+each deck's own folder and runs ngspice there.
+
+Error at 1 mV at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's largest error is at 1 mV at ff_hot (0.49 dB, against 0.33 dB at tt and
+0.18 dB at ss_cold). Two effects meet there. The ten sections leave a 3 kHz ripple of
+about 3 mV on ENV, and in the transistors a 1.5 kHz part of 3 mV as well, because the
+offset loop integrates the saturated O5 square wave with a small DC error and so moves
+C_F by about 4 mV over the run. Each window then freezes a different part of that
+ripple, and the held samples after the handover window and after the first frame differ
+by 5 mV in the transistors and by 3 mV, in the other direction, in the model. The
+followers also add about 1 mV each to the rippling E nodes in the transistors, against
+the 2 mV of their static law at 0.2 V, so the model's mean OUT is about 5 mV high there.
+A step test of the follower with its section load showed no slewing (a 472 kHz
+closed-loop bandwidth and a linear 2.7 MΩ output resistance for 14 to 20 nA), so the
+difference is not a rate limit, and its cause is not yet known. Neither effect is in the
+model.
+
 Layout
 ------
 

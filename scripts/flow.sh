@@ -141,7 +141,18 @@ if abs(flow_setup - setup) > 0.002 or abs(flow_hold - hold) > 0.002:
 setup = min(setup, flow_setup)
 hold = min(hold, flow_hold)
 
+# Read the area and power that the datasheet quotes
+cell_area = number(final, "finish__design__instance__area__stdcell", final_json)
+core_area = number(final, "finish__design__core__area", final_json)
+power = number(final, "finish__power__total", final_json)
+
 print(f"route_violations = {drc + antenna}")
 print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")
+for name, s, h in sorted(corners):
+    print(f"setup_{name}_ns = {s:.4f}")
+    print(f"hold_{name}_ns = {h:.4f}")
+print(f"cell_area_um2 = {cell_area:.1f}")
+print(f"core_area_um2 = {core_area:.1f}")
+print(f"power_uw = {1e6*power:.3f}")
 PY
