@@ -12,7 +12,7 @@ LAYOUT := build/layout
 GDS := $(LAYOUT)/la_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test main phases detuned frames50 crossings stage-op datasheet-plots seq-reset seq-bench flow clean
+.PHONY: all test main phases detuned frames50 crossings stage-op datasheet-plots datasheet-rows seq-reset seq-bench flow clean
 .PHONY: model-params model-records model-transfer model-am-gain model-phase model-carriers
 
 OSDI := build/model/logamp_channel.osdi
@@ -114,6 +114,16 @@ DATASHEET_RUN ?= build/signoff/logamp
 
 datasheet-plots:
 	python3 scripts/datasheet_plots.py $(addprefix --run ,$(DATASHEET_RUN))
+
+# Write the datasheet's row table from the runs of both configurations; name the run in DATASHEET_NAME
+DATASHEET_SIGNOFF ?= build/signoff
+DATASHEET_NAME ?= the sign-off run in $(DATASHEET_SIGNOFF)
+
+datasheet-rows:
+	python3 scripts/datasheet_rows.py doc/datasheet.md \
+		--config signoff/logamp.toml --config signoff/la_core.toml \
+		--values $(DATASHEET_SIGNOFF)/logamp/spec/values.csv \
+		--values $(DATASHEET_SIGNOFF)/la_core/spec/values.csv --run "$(DATASHEET_NAME)"
 
 # Make the Verilog-A model's records outside CI and write their pages and tables in doc/
 # Each record first reruns the model bench that fits the parameters (signoff sim ... model, in

@@ -291,7 +291,7 @@ def read_wake(path):
     header = {}
     rows = []
     names = None
-    for number, text, fields in data_lines_all(path):
+    for number, text, fields in data_lines(path, comments=True, shown=shown(path)):
         if text.startswith("#"):
             words = text[1:].split()
             if len(words) == 2 and words[0] in ("steady_v", "slope_v_per_db"):
@@ -316,21 +316,6 @@ def read_wake(path):
     if header["slope_v_per_db"] <= 0:
         raise FitError(f"{shown(path)}: slope_v_per_db is not positive")
     return header["steady_v"], header["slope_v_per_db"], data
-
-
-def data_lines_all(path):
-    """Data lines and comment lines alike, for records whose comments carry values."""
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise FitError(f"{shown(path)}: no such file")
-    except OSError as error:
-        raise FitError(f"{shown(path)}: {error.strerror}")
-    if not lines:
-        raise FitError(f"{shown(path)}: file is empty")
-    return [(number, line.strip(), line.split()) for number, line in enumerate(lines, 1)
-            if line.strip()]
 
 
 def crossing(moments, values, level, rising):

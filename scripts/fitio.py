@@ -11,22 +11,27 @@ def figure(name, value):
     print(f"{name} = {np.format_float_positional(value, precision=6, trim='-')}")
 
 
-def data_lines(path):
-    """Read a text record and return (line number, text, fields) for each data line."""
+def data_lines(path, comments=False, shown=None):
+    """Read a text record and return (line number, text, fields) for each data line.
+
+    With comments, comment lines are returned too, for records whose comments carry values.
+    shown is the name that error messages give the file (default: the path).
+    """
+    shown = path if shown is None else shown
     try:
         with open(path) as handle:
             lines = handle.readlines()
     except FileNotFoundError:
-        raise FitError(f"{path}: no such file")
+        raise FitError(f"{shown}: no such file")
     except OSError as error:
-        raise FitError(f"{path}: {error.strerror}")
+        raise FitError(f"{shown}: {error.strerror}")
     if not lines:
-        raise FitError(f"{path}: file is empty")
+        raise FitError(f"{shown}: file is empty")
 
     # skip blank lines and comments
     result = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
-        if text and not text.startswith("#"):
+        if text and (comments or not text.startswith("#")):
             result.append((number, text, text.split()))
     return result

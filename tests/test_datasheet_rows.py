@@ -43,8 +43,18 @@ conformance_mismatch,tt sample 3,0.4,dB,schematic
 """
 
 
+PROJECT = """
+[[spec]]
+name = "cf_droop"
+figure = "hold.cf_droop_mv"
+max = 0.15
+unit = "mV"
+"""
+
+
 def setup_files(tmp_path, values=VALUES):
-    (tmp_path / "config.toml").write_text(CONFIG)
+    (tmp_path / "rows.limits.toml").write_text(CONFIG)
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "rows.limits.toml"}"\n' + PROJECT)
     (tmp_path / "values.csv").write_text(values)
     (tmp_path / "pending").write_text("x:spec:noise    open\n")
     (tmp_path / "sheet.md").write_text("# Sheet\n\n<!-- rows: begin -->\nSTALE TABLE\n<!-- rows: end -->\n\nEnd.\n")
@@ -59,7 +69,8 @@ def run(tmp_path):
 
 
 def test_worst_sample_and_both_limits(tmp_path):
-    print("test: the worst mismatch sample is listed, and a max row and a min row are judged")
+    print("test: the worst mismatch sample is listed, a max row and a min row are judged, "
+          "and a row outside the limits file is a project row")
     setup_files(tmp_path)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -71,6 +82,7 @@ def test_worst_sample_and_both_limits(tmp_path):
     assert "missed, pending" in lines["noise"]
     assert "| 16 |" in lines["noise"]
     assert "missed" in lines["loop_stability"] and "| 55 |" in lines["loop_stability"]
+    assert "not in this run" in lines["cf_droop (project)"]
 
 
 def test_worst_picks_by_the_limit():

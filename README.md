@@ -21,6 +21,9 @@ has to settle again.
  bias_ref: PMOS headers, beta multiplier, start-up          wake_sequencer: enable ─► SLEEP, ISOLATE, HOLD
 ```
 
+The datasheet, with every row at every corner, the pins, the frame timing and the model, is
+[doc/datasheet.md](doc/datasheet.md).
+
 The envelope filter is ten held RC sections near 2.25 kHz at typical, each driven by a unity-gain follower, with
 every held node on 6.8 pF. Its poles come from `scripts/envelope_estimate.py`, which trades the held-sample gain at
 200 Hz against the ripple that the wake row sees at ff_hot. The limiting chain and its offset loop (`la_core`) are
@@ -29,8 +32,8 @@ that includes the core simulates its extraction.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 33d23fd on 2026-12-23, which took 900 s on
-8 cores. `signoff run signoff/la_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its
+The figures below were made by `.ci/run` on a clean clone of commit aa17558 on 2026-12-23, which took 1466 s on
+8 cores with the model records running beside it. `signoff run signoff/la_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its
 layout fault) and `signoff run signoff/logamp.toml` in SIGNOFF OPEN, and CI makes them again on every run. Every row
 whose bench includes the limiting core runs on its Magic extraction (capacitance only), with the other blocks from
 their schematics with junction areas and estimated wire loads; signoff still prints "on the schematic" beside them.
@@ -47,7 +50,7 @@ follower_stability simulate their blocks' schematics alone. Mismatch rows give t
 | active_current | at most 30 uA | 12.5 | | | met |
 | sleep_current | at most 20 nA | 0.091 | | | met |
 | hold_drift, 600 us | at most 10 mV | | | 0.52 | met |
-| model, Verilog-A against transistors | at most 0.5 dB | | | | pending: no model yet |
+| model, Verilog-A against transistors at 1, 10 and 100 mV | at most 0.5 dB | 0.325 | 0.178 | 0.490 | met |
 | main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.38 | | | met |
 | main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.19 | 0.097 | 0.41 | met |
 | loop_stability, phase margin | at least 60 deg | 89.9 | 89.9 | 89.8 | met |
@@ -64,6 +67,7 @@ follower_stability simulate their blocks' schematics alone. Mismatch rows give t
 | conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 1.75 | met |
 | cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.009 | 0.007 | 0.018 | met |
 | follower_stability (project), phase margin | at least 60 deg | 89.3 | 89.7 | 89.1 | met |
+| envelope_poles (project), slowest held section | at least 1500 Hz | 2253 | 1714 | 3048 | met |
 | wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.023 | 0.005 | 0.037 | met |
 | seq_reset_awake (project), failures | 0 | 0 | | | met |
 | core_noise (la_core.toml), extracted core alone | at most 15 uVrms | 7.10 | 6.98 | 7.39 | met |
@@ -87,8 +91,13 @@ so with the untrimmed offset the held output alternates between odd and even fra
 (design review H9). A carrier of 1.45 or 1.55 kHz wakes 0.80 to 0.90 dB off, because the window is then not a whole
 ripple period.
 
-`signoff/pending` lists every open item: the model row and the Verilog-A model, am_gain_200hz, the 50-frame run, the
-model fault and the datasheet. The design review, with the test that covers each finding, is in
+The Verilog-A model (`model/logamp_channel.va`) takes its parameters from block runs that the model bench makes at
+each corner, and its records (the transfer curve from 0.1 to 300 mV, the held-sample gain from 50 to 400 Hz, the carrier
+phase and carriers from 1.3 to 1.7 kHz) are in `doc/model_*.rst`. Four planted faults are caught on every run: the
+grounded start-up kick and the doubled C_E2 in circuits, an open resistor in the layout, and a short settle count in
+the logic.
+
+`signoff/pending` lists every open item: am_gain_200hz and the 50-frame run. The design review, with the test that covers each finding, is in
 `doc/design_review.rst`, and the failures met during design are in `doc/design_notes.rst`.
 
 ## Ports
@@ -128,7 +137,7 @@ value. N_SETTLE must cover the reference's start-up (about 1.6 us at ss_cold) an
 
 ## Setting up and running
 
-The project needs the SKY130A PDK at `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen,
+The project needs the SKY130A PDK at `$PDK_ROOT`, ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic and netgen,
 OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and the `signoff` command.
 `signoff` is the project's sign-off tool: it runs every bench at every corner, checks the drawn core's DRC and LVS,
 simulates its extraction and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` is
@@ -159,6 +168,9 @@ Records too long for CI are make targets. Each writes its page in `doc/` or its 
 | `make frames50` | 50 duty-cycled frames at 1 mV at ff_hot with mismatch (review finding M1) | `build/frames50`, recorded in `doc/corners.rst` |
 | `make stage-op` | every stage's common mode and tail V_DS at the three corners | `doc/stage_op.rst` |
 | `make layout`, `make layout-png` | the drawn core, and its picture | `build/layout`, `doc/la_core_layout.png` |
+| `make model-params` | the model bench at the three corners, which fits the model's parameters | `build/records_model/params` |
+| `make model-records` | on the Verilog-A model: the transfer curve from 0.1 to 300 mV at three corners, the held-sample gain from 50 to 400 Hz, the carrier phase and carriers from 1.3 to 1.7 kHz | `doc/model_transfer.rst`, `doc/model_am_gain.rst`, `doc/model_phase.rst`, `doc/model_carriers.rst`, `doc/records/` |
+| `make datasheet-plots` | the datasheet's plots from a finished sign-off run (`DATASHEET_RUN`, default `build/signoff/logamp`) and the model records | `doc/datasheet/` |
 
 The crossed corners and the 50-frame run are defined in `benches/records.toml`, which includes the main configuration.
 
@@ -167,10 +179,11 @@ The crossed corners and the 50-frame run are defined in `benches/records.toml`, 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `benches/` | ngspice decks, one a bench, the sequencer drive `sequencer.inc`, and the configuration of the records |
+| `benches/` | ngspice decks, one a bench, the sequencer drive `sequencer.inc`, the configuration of the records, and in `benches/model/` the block and comparison decks of the model bench |
 | `layout/` | the Magic script of the drawn core and its picture script |
 | `rtl/` | the wake sequencer and its d_cosim wrapper |
-| `scripts/` | the fits (`logfit.py`, `envfit.py`), the envelope estimate, the page writers (`sweep_page.py`, `stage_op.py`), the logic and flow command benches |
+| `model/` | the channel's Verilog-A model for OpenVAF |
+| `scripts/` | the fits (`logfit.py`, `envfit.py`), the envelope estimate, the model bench and its fits (`model_bench.py`, `model_fit.py`), the model records, the page and datasheet writers (`sweep_page.py`, `stage_op.py`, `datasheet_rows.py`, `datasheet_plots.py`), the logic and flow command benches |
 | `flow/` | the OpenROAD configuration of the sequencer |
 | `signoff/` | the configurations of the channel and of the drawn core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, the sequencer testbenches and the planted faults |
