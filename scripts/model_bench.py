@@ -14,6 +14,7 @@ import model_fit  # noqa: E402
 
 DECKS = "benches/model"
 OSDI = "build/model/logamp_channel.osdi"
+VVP = "build/rtl/wake_sequencer.vvp"
 STEPS_MV = (1.0, 10.0, 100.0)
 AM_FRAMES = 14
 C_LOAD = 1e-12
@@ -28,7 +29,7 @@ set ngbehavior=hsa
 """
 
 LOG_FAULTS = re.compile(r"^Error|failed!|Timestep too small|simulation\(s\) aborted|"
-                        r"no such vector|incomplete or empty netlist", re.IGNORECASE)
+                        r"no such vector|incomplete or empty netlist|Unable to open", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -51,8 +52,16 @@ class Run:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
             handle.write(f"osdi {osdi}\n")
+        # Link the sequencer's VVP file into each deck folder under a lower-case name, because
+        # ngspice lower-cases the deck's text, sim_args included, and a run folder may not be.
+        self.vvp = os.path.join(root, VVP)
+        if not os.path.isfile(self.vvp):
+            raise BenchError(f"{VVP} is missing; build it with make")
         with open(os.path.join(root, "benches/sequencer.inc")) as handle:
-            sequencer = handle.read().replace("$ROOT", root)
+            sequencer = handle.read()
+        if f"$ROOT/{VVP}" not in sequencer:
+            raise BenchError(f"benches/sequencer.inc does not name $ROOT/{VVP}")
+        sequencer = sequencer.replace(f"$ROOT/{VVP}", f"./{os.path.basename(VVP)}")
         with open(os.path.join(folder, "sequencer.inc"), "w") as handle:
             handle.write(sequencer)
 
@@ -68,9 +77,11 @@ class Run:
             raise BenchError(f"{template}: placeholders not filled: {', '.join(left)}")
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        for spiceinit in (".spiceinit", "sequencer.inc"):
-            source = os.path.join(self.folder, spiceinit)
-            target = os.path.join(folder, spiceinit)
+        links = {".spiceinit": os.path.join(self.folder, ".spiceinit"),
+                 "sequencer.inc": os.path.join(self.folder, "sequencer.inc"),
+                 os.path.basename(VVP): self.vvp}
+        for name, source in links.items():
+            target = os.path.join(folder, name)
             if not os.path.exists(target):
                 os.symlink(source, target)
         if dut is not None:
@@ -190,12 +201,7 @@ def characterise(run):
     figures["loop_hz"] = parameters["f_loop"]
 
     # rectifier laws at the stages' common mode
-    folder = run.write_deck("rectifier", "rectifier.sp")
-    path = os.path.join(folder, "rectifier.sp")
-    with open(path) as handle:
-        deck = handle.read()
-    with open(path, "w") as handle:
-        handle.write(deck.replace(".param vcm=1.2", f".param vcm={vcm:.6f}"))
+    folder = run.write_deck("rectifier", "rectifier.sp", {"VCM": f"{vcm:.6f}"})
     run.simulate("rectifier")
     v, low = model_fit.read_columns(os.path.join(folder, "rectifier_low.txt"), 2)
     _, high = model_fit.read_columns(os.path.join(folder, "rectifier_high.txt"), 2)
@@ -283,55 +289,57 @@ def main():
 
     # start the transistor references, which take longest
     jobs = []
-    run.write_deck("steps_transistors", "steps.sp", steps_replacements(STEPS_MV),
-                   dut_transistors(root))
-    jobs.append(run.start("steps_transistors"))
-    say("started steps_transistors")
-    if with_am:
-        run.write_deck("am_transistors", "am.sp", am_replacements(AM_FRAMES),
-                       dut_transistors(root))
-        jobs.append(run.start("am_transistors"))
-        say("started am_transistors")
-
     try:
+        run.write_deck("steps_transistors", "steps.sp", steps_replacements(STEPS_MV),
+                       dut_transistors(root))
+        jobs.append(run.start("steps_transistors"))
+        say("started steps_transistors")
+        if with_am:
+            run.write_deck("am_transistors", "am.sp", am_replacements(AM_FRAMES),
+                           dut_transistors(root))
+            jobs.append(run.start("am_transistors"))
+            say("started am_transistors")
+
         parameters, figures = characterise(run)
-    except Exception:
+        with open(os.path.join(run.folder, "model_parameters.txt"), "w") as handle:
+            handle.write(f"# logamp_channel model parameters, corner {corner}\n")
+            for key, value in parameters.items():
+                handle.write(f"{key} {value:.8g}\n")
+        model = dut_model(parameters)
+        with open(os.path.join(run.folder, "model.inc"), "w") as handle:
+            handle.write(model)
+
+        # run the model on the same stimuli
+        run.write_deck("steps_model", "steps.sp", steps_replacements(STEPS_MV), model)
+        model_steps = read_steps(run.simulate("steps_model"))
+        if with_am:
+            run.write_deck("am_model", "am.sp", am_replacements(AM_FRAMES), model)
+            model_am = read_am(run.simulate("am_model"))
+
+        say("waiting for the transistor references")
+        folders = [run.finish(job) for job in jobs]
+        transistor_steps = read_steps(folders[0])
+
+        # held output against the transistors, through the transistors' own log slope
+        slope, _ = model_fit.log_slope(STEPS_MV, transistor_steps[:, 2])
+        errors = model_fit.error_db(model_steps[:, 1:], transistor_steps[:, 1:], slope)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+        print(f"slope_mv_db = {1e3*slope/model_fit.DB_PER_NEPER:.6g}")
+        for row, amplitude in enumerate(STEPS_MV):
+            print(f"err_{amplitude:g}mv_db = {np.max(np.abs(errors[row])):.4g}")
+        print(f"err_db = {np.max(np.abs(errors)):.4g}")
+        if with_am:
+            transistor_am = read_am(folders[1])
+            am_errors = model_fit.error_db(model_am[2:, 1], transistor_am[2:, 1], slope)
+            print(f"am_err_db = {np.max(np.abs(am_errors)):.4g}")
+            print(f"am_rms_db = {np.sqrt(np.mean(am_errors**2)):.4g}")
+    finally:
+        # stop any reference still running, so that a failed run leaves no simulation behind
         for _, process, _, _ in jobs:
-            process.kill()
-        raise
-    with open(os.path.join(run.folder, "model_parameters.txt"), "w") as handle:
-        handle.write(f"# logamp_channel model parameters, corner {corner}\n")
-        for key, value in parameters.items():
-            handle.write(f"{key} {value:.8g}\n")
-    model = dut_model(parameters)
-    with open(os.path.join(run.folder, "model.inc"), "w") as handle:
-        handle.write(model)
-
-    # run the model on the same stimuli
-    run.write_deck("steps_model", "steps.sp", steps_replacements(STEPS_MV), model)
-    model_steps = read_steps(run.simulate("steps_model"))
-    if with_am:
-        run.write_deck("am_model", "am.sp", am_replacements(AM_FRAMES), model)
-        model_am = read_am(run.simulate("am_model"))
-
-    say("waiting for the transistor references")
-    folders = [run.finish(job) for job in jobs]
-    transistor_steps = read_steps(folders[0])
-
-    # held output against the transistors, through the transistors' own log slope
-    slope, _ = model_fit.log_slope(STEPS_MV, transistor_steps[:, 2])
-    errors = model_fit.error_db(model_steps[:, 1:], transistor_steps[:, 1:], slope)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    print(f"slope_mv_db = {1e3*slope/model_fit.DB_PER_NEPER:.6g}")
-    for row, amplitude in enumerate(STEPS_MV):
-        print(f"err_{amplitude:g}mv_db = {np.max(np.abs(errors[row])):.4g}")
-    print(f"err_db = {np.max(np.abs(errors)):.4g}")
-    if with_am:
-        transistor_am = read_am(folders[1])
-        am_errors = model_fit.error_db(model_am[2:, 1], transistor_am[2:, 1], slope)
-        print(f"am_err_db = {np.max(np.abs(am_errors)):.4g}")
-        print(f"am_rms_db = {np.sqrt(np.mean(am_errors**2)):.4g}")
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
 
 if __name__ == "__main__":

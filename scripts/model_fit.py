@@ -1,15 +1,11 @@
 """Channel model parameters from block runs, and the model's error against the transistors"""
 
-import math
-
 import numpy as np
 from scipy.optimize import curve_fit
 
-DB_PER_NEPER = 20.0/math.log(10.0)
-
-
-class FitError(ValueError):
-    pass
+from fitio import FitError
+from logfit import NEPER_DB as DB_PER_NEPER
+from logfit import fit_line
 
 
 def read_columns(path, columns):
@@ -158,9 +154,7 @@ def log_slope(amplitudes, volts):
     amplitudes = np.asarray(amplitudes, dtype=float)
     if len(amplitudes) < 2 or np.any(amplitudes <= 0.0):
         raise FitError("log slope: needs two or more positive amplitudes")
-    slope, intercept = np.polyfit(np.log(amplitudes), np.asarray(volts, dtype=float), 1)
-    if slope <= 0.0:
-        raise FitError(f"log slope: output falls with input ({slope:.3g} V/neper)")
+    slope, intercept = fit_line(amplitudes, np.asarray(volts, dtype=float))
     return float(slope), float(intercept)
 
 

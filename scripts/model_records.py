@@ -20,6 +20,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logfit  # noqa: E402
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
@@ -37,8 +38,6 @@ PARAMS_COMMAND = ("signoff", "sim", "signoff/logamp.toml", "model", "--corner", 
 PROCESSES = 3
 
 TRANSFER_MV = tuple(float(f"{0.1*10**(step/20):.6g}") for step in range(70)) + (300.0,)
-FIT_LOW_MV = 1.0
-FIT_HIGH_MV = 100.0
 CONFORMANCE_LIMIT_DB = 2.0
 GAIN_LIMIT = 0.7
 STEPS_MV = model_bench.STEPS_MV
@@ -210,13 +209,13 @@ def now():
 
 # measurements
 
-def log_line(amplitudes_mv, volts, low=FIT_LOW_MV, high=FIT_HIGH_MV):
-    """C and D of V = C ln(x) + D over the amplitudes from low to high, x in mV."""
+def log_line(amplitudes_mv, volts):
+    """C and D of V = C ln(x) + D over the amplitudes from 1 to 100 mV, x in mV."""
     amplitudes_mv = np.asarray(amplitudes_mv, dtype=float)
     volts = np.asarray(volts, dtype=float)
-    inside = (amplitudes_mv >= low*(1 - 1e-6)) & (amplitudes_mv <= high*(1 + 1e-6))
+    inside = logfit.in_fit_range(amplitudes_mv)
     if np.count_nonzero(inside) < 2:
-        raise RecordError(f"fewer than two amplitudes from {low:g} to {high:g} mV to fit a line")
+        raise RecordError("fewer than two amplitudes from 1 to 100 mV to fit a line")
     try:
         return model_fit.log_slope(amplitudes_mv[inside], volts[inside])
     except model_fit.FitError as error:
@@ -225,21 +224,14 @@ def log_line(amplitudes_mv, volts, low=FIT_LOW_MV, high=FIT_HIGH_MV):
 
 def error_db(amplitudes_mv, volts, slope, intercept):
     """Conformance error against the line, input-referred in dB."""
-    line = slope*np.log(np.asarray(amplitudes_mv, dtype=float)) + intercept
-    return (np.asarray(volts, dtype=float) - line)/slope*model_fit.DB_PER_NEPER
+    return logfit.error_db(np.asarray(amplitudes_mv, dtype=float), np.asarray(volts, dtype=float),
+                           slope, intercept)
 
 
-def low_edge(amplitudes_mv, errors, limit=CONFORMANCE_LIMIT_DB, high=FIT_HIGH_MV):
-    """Lowest x for which every amplitude from x up to high is within limit, or None."""
-    order = np.argsort(amplitudes_mv)[::-1]
-    edge = None
-    for index in order:
-        if amplitudes_mv[index] > high*(1 + 1e-6):
-            continue
-        if abs(errors[index]) > limit:
-            break
-        edge = float(amplitudes_mv[index])
-    return edge
+def low_edge(amplitudes_mv, errors):
+    """Lowest x for which every amplitude from x up to 100 mV is within 2 dB, or None."""
+    edge = logfit.low_edge(np.asarray(amplitudes_mv, dtype=float), np.asarray(errors, dtype=float))
+    return None if edge is None else float(edge)
 
 
 def worst(values):
@@ -452,7 +444,7 @@ def record_transfer(parameters, work):
             rows.append([corner, "failed", "", "", "", ""])
             continue
         errors = error_db(amplitudes, held, slope, intercept)
-        inside = (amplitudes >= FIT_LOW_MV*(1 - 1e-6)) & (amplitudes <= FIT_HIGH_MV*(1 + 1e-6))
+        inside = logfit.in_fit_range(amplitudes)
         largest = float(np.max(np.abs(errors[inside])))
         edge = low_edge(amplitudes, errors)
         status = verdict(largest, CONFORMANCE_LIMIT_DB, above=False)

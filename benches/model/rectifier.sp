@@ -7,7 +7,7 @@ VSB sleepb 0 {vdd}
 XB vdd 0 sleep sleepb vdda vbn bias_ref
 
 * differential input about the stages' common mode, which the characteriser passes in
-.param vcm=1.2
+.param vcm=@VCM@
 VCM cm 0 {vcm}
 VD vd 0 0
 EP inp cm vd 0 0.5
