@@ -80,8 +80,8 @@ class Run:
         links = {".spiceinit": os.path.join(self.folder, ".spiceinit"),
                  "sequencer.inc": os.path.join(self.folder, "sequencer.inc"),
                  os.path.basename(VVP): self.vvp}
-        for name, source in links.items():
-            target = os.path.join(folder, name)
+        for link, source in links.items():
+            target = os.path.join(folder, link)
             if not os.path.exists(target):
                 os.symlink(source, target)
         if dut is not None:
