@@ -323,6 +323,26 @@ SPICE_USERINIT_DIR, so a stray copy without the ``osdi`` line made every model d
 with "Unknown model type logamp_channel". The model bench writes the start-up file into
 each deck's own folder and runs ngspice there.
 
+Pedestal of the model's track-and-hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model wrote the hold pedestal as a charge times ``ddt`` of the hold state. OpenVAF
+turns such a product into an implicit equation, and ngspice stopped with "timestep too
+small" at a rising edge of HOLD in every transfer-curve record and in some AM records, in
+some decks and not in others. The pedestal is now ``ddt`` of one charge, a linear function
+of OUT times the hold state, and every record runs.
+
+Sequencer file in a run folder with capitals
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice lower-cases the text of a deck, the d_cosim ``sim_args`` path included. The model
+bench first gave d_cosim the absolute path of ``wake_sequencer.vvp``, which worked in
+``/work/main`` and failed in a clone under ``/tmp/tmp.W0S3NXtouy``: the sequencer never
+ran, HOLD stayed low and the model row gave no value at any corner. Its two transistor
+references were then left running after the bench had exited, and the sign-off took
+2003 s. The bench now links the file into each deck folder as ``./wake_sequencer.vvp``, as
+signoff does for its own decks, and stops any reference still running when it fails.
+
 Error at 1 mV at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -32,8 +32,8 @@ that includes the core simulates its extraction.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit aa17558 on 2026-12-23, which took 1466 s on
-8 cores with the model records running beside it. `signoff run signoff/la_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its
+The figures below were made by `.ci/run` on a clean clone of commit f2d1f06 on 2026-12-23, which took 1061 s on
+8 cores. `signoff run signoff/la_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its
 layout fault) and `signoff run signoff/logamp.toml` in SIGNOFF OPEN, and CI makes them again on every run. Every row
 whose bench includes the limiting core runs on its Magic extraction (capacitance only), with the other blocks from
 their schematics with junction areas and estimated wire loads; signoff still prints "on the schematic" beside them.
