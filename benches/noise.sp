@@ -30,18 +30,18 @@ let r_in = 0.1/abs(i(vrrep))
 let t_k = v(kelvin)
 
 * simulated noise, O5 referred to the sensor
-noise v(xdut.x3.o5p,xdut.x3.o5n) vsrc lin 4000 10 10k
+noise v(xdut.o5p,xdut.o5n) vsrc lin 4000 10 10k
 setplot noise2
 let vn_sim = inoise_total
 setplot
 
 * transfer of R_IN's noise current against the sensor's
 ac lin 4000 10 10k
-let h_in = v(xdut.x3.o5p)-v(xdut.x3.o5n)
+let h_in = v(xdut.o5p)-v(xdut.o5n)
 alter vsrc acmag=0
 alter irn acmag=1
 ac lin 4000 10 10k
-let h_r = v(xdut.x3.o5p)-v(xdut.x3.o5n)
+let h_r = v(xdut.o5p)-v(xdut.o5n)
 let ratio = mag(h_r)/mag(ac2.h_in)
 let density = 2*4*1.380649e-23*op1.t_k/op1.r_in*ratio*ratio
 let vn_rin = sqrt(mean(density)*(10k-10))

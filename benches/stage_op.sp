@@ -30,7 +30,7 @@ let o1_cm_v = (v(xdut.o1p) + v(xdut.o1n))/2
 let o2_cm_v = (v(xdut.o2p) + v(xdut.o2n))/2
 let o3_cm_v = (v(xdut.o3p) + v(xdut.o3n))/2
 let o4_cm_v = (v(xdut.o4p) + v(xdut.o4n))/2
-let o5_cm_v = (v(xdut.x3.o5p) + v(xdut.x3.o5n))/2
+let o5_cm_v = (v(xdut.o5p) + v(xdut.o5n))/2
 let o1_vcm_mv = 1000*(o1_cm_v - vcm_v)
 let o2_vcm_mv = 1000*(o2_cm_v - vcm_v)
 let o3_vcm_mv = 1000*(o3_cm_v - vcm_v)

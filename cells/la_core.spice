@@ -5,7 +5,7 @@
 
 * Five stages, the offset loop from O5 into stage 2's loads, the VCM replica and the input bias.
 * INP and INN are cut from VCM in sleep and hold their charge on the gates and the sensor.
-.subckt la_core VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N
+.subckt la_core VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N
 
 * stage 1: four default stages in parallel, 4.5 uA and an 800 um2 pair for flicker noise
 * Repeat the default tail and loads rather than scale them, so stage 1's common mode and gain

@@ -12,7 +12,7 @@ XB vdd 0 sleep sleepb vdda vbn bias_ref
 BSRC src sx V = 0.3*sin(2*pi*1500*time)
 VAC sx inn dc 0 ac 1
 CSRC src inp 1n
-XC vdd vdda 0 vbn inp inn isolate isolateb o1p o1n o2p o2n o3p o3n o4p o4n la_core
+XC vdd vdda 0 vbn inp inn isolate isolateb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
 
 * rectifier loads on every tap, into a fixed SUM level
 XR0 vdda 0 vbn inp inn s0 rectifier
@@ -28,7 +28,7 @@ VS3 s3 0 0.5
 VS4 s4 0 0.5
 VS5 s5 0 0.5
 
-.save v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(xc.o5p) v(xc.o5n) v(xc.vcm)
+.save v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(xc.vcm)
 
 .control
 set num_threads=1
@@ -48,7 +48,7 @@ print loop_hz
 
 * stage law over two carrier periods after the tone has settled
 tran 0.5u 2m 1m 0.5u
-linearize v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(xc.o5p) v(xc.o5n)
-wrdata front.txt v(inp,inn) v(o1p,o1n) v(o2p,o2n) v(o3p,o3n) v(o4p,o4n) v(xc.o5p,xc.o5n)
+linearize v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n)
+wrdata front.txt v(inp,inn) v(o1p,o1n) v(o2p,o2n) v(o3p,o3n) v(o4p,o4n) v(o5p,o5n)
 .endc
 .end
