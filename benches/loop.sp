@@ -33,14 +33,15 @@ X2 vdda 0 vbn o1p o1n o2p o2n la_stage cm_l=330
 X3 vdda 0 vbn o2p o2n o3p o3n la_stage
 X4 vdda 0 vbn o3p o3n o4p o4n la_stage
 X5 vdda 0 vbn o4p o4n o5p o5n la_stage
-X6 vdd vdda 0 vbn sp sn o2p o2n isolate isolateb offset_loop
+X6 vdd vdda 0 vbn sp sn o2p o2n isolate isolateb sleepb offset_loop
 
-* next-stage loads on O1 to O4 are the rectifiers
+* next-stage loads on O1 to O5 are the rectifiers
 XL1 vdda 0 vbn vcm vcm ld1 rectifier
 XL2 vdda 0 vbn o1p o1n ld1 rectifier
 XL3 vdda 0 vbn o2p o2n ld1 rectifier
 XL4 vdda 0 vbn o3p o3n ld1 rectifier
 XL5 vdda 0 vbn o4p o4n ld1 rectifier
+XL6 vdda 0 vbn o5p o5n ld1 rectifier
 RLD ld1 0 1meg
 
 * break: DC through the inductors, AC from the test source
@@ -58,7 +59,12 @@ let op_vbn_v = v(vbn)
 let op_cfp_v = v(x6.cfp)
 let op_cfn_v = v(x6.cfn)
 let op_o5_mv = 1000*(v(o5p)-v(o5n))
-print op_vbn_v op_cfp_v op_cfn_v op_o5_mv
+let op_cf_cm_v = (v(x6.cfp)+v(x6.cfn))/2
+let op_aux_tail_na = 1e9*(@m.x6.xm52.msky130_fd_pr__nfet_01v8[id])
+
+* refer O5's offset to O2 through the three stages between them
+let offset_o2_mv = abs(op_o5_mv)/31.6
+print op_vbn_v op_cfp_v op_cfn_v op_cf_cm_v op_aux_tail_na op_o5_mv offset_o2_mv
 ac dec 20 0.1 100meg
 let loopgain = -(v(o5p)-v(o5n))/(v(sp)-v(sn))
 let mag = abs(loopgain)
