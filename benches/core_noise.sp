@@ -17,13 +17,15 @@ VSRC src inn dc 0 ac 1
 CSRC src inp 1n
 XDUT vdd vdda 0 vbn inp inn isolate isolateb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
 
-* rectifiers on the stage inputs as in logamp_channel, summed into a resistor
-XL1 vdda 0 vbn inp inn sum rectifier
+* rectifiers on the stage inputs and on O5 as in logamp_channel, summed into a resistor
+XL1 vdda 0 vbn inp inn sum rectifier pair_w=1 pair_l=1 mirror_w=1 mirror_l=2 out_l=2
 XL2 vdda 0 vbn o1p o1n sum rectifier
 XL3 vdda 0 vbn o2p o2n sum rectifier
 XL4 vdda 0 vbn o3p o3n sum rectifier
 XL5 vdda 0 vbn o4p o4n sum rectifier
-XL6 vdda 0 vbn inp inn sum rectifier deg_l=2090 tail_l=2 out_l=13
+XL6 vdda 0 vbn inp inn sum rectifier deg_l=2090 tail_l=2 out_l=13 pair_w=1 pair_l=1 mirror_w=1
++ mirror_l=2
+XL7 vdda 0 vbn o5p o5n sum rectifier
 RSUM sum 0 1meg
 
 * R_IN's res_xhigh_po body is behavioural and makes no noise in ngspice. Its thermal noise is

@@ -7,11 +7,17 @@
 * deg_l sets the degeneration resistor (0.5 um is none worth counting). A degenerated detector runs
 * shorter tails (tail_l) with a res_high_po, and scales its output back down with a longer output device
 * (out_l), because the behavioural res_xhigh_po body stalls the transient at these swings.
-.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=18 out_l=2
+* pair_w, pair_l, mirror_w and mirror_l size the detector pair and every mirror device. The defaults
+* are the matched taps on O1 to O5. A held sample sees a detector's offset to first order, and the
+* offset of pair and mirrors together must stay under 1 mV (sigma) at the pair's input, which takes
+* 100 um2 a device in these models (25 um2 gave 1.9 mV, the first cut's devices 8.4 mV).
+.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=18 out_l=10 pair_w=10 pair_l=10
++ mirror_w=10 mirror_l=10
 
 * detector pair, deep weak inversion at 8.5 nA a side
-XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L stays 1 at every size, so that the matched taps keep the first cut's knee
+XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8 W={pair_w} L={pair_l} ad={pair_w*0.29} as={pair_w*0.29} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)}
+XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8 W={pair_w} L={pair_l} ad={pair_w*0.29} as={pair_w*0.29} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)}
 XR1 S1 S2 VSS sky130_fd_pr__res_high_po W=0.35 L={deg_l}
 
 * half tails: four long devices in series, about 6 nA at L=18
@@ -25,29 +31,31 @@ XT6 T2A VBN T2B VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd
 XT7 T2B VBN T2C VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT8 T2C VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L={tail_l} ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* PMOS diodes and their copies, L=2 for matching at tens of nA
-XP1 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 D2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3 HA D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4 G1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP5 HB D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP6 G2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS diodes and their copies
+* Each copy's mismatch refers one for one to the pair's input, so they are sized with the pair.
+XP1 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XP2 D2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XP3 HA D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XP4 G1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XP5 HB D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XP6 G2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
 
-* NMOS sinks: I- out of HA, I+ out of HB
-XN1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3 HA G2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN4 HB G1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS sinks: I- out of HA, I+ out of HB, sized as the PMOS copies
+XN1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XN2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XN3 HA G2 VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XN4 HB G1 VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
 
 * half-wave diodes and their copies into the output mirror
-XN5 HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN6 HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN7 Q HA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN8 Q HB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A gain error between the two halves acts as an offset on a half-period sample, so these match too.
+XN5 HA HA VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XN6 HB HB VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XN7 Q HA VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XN8 Q HB VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
 
-* output mirror into SUM, out_l scales it in weak inversion
-XP7 Q Q VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8 IOUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L={out_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output mirror into SUM, out_l against mirror_l scales it in weak inversion
+XP7 Q Q VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={mirror_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
+XP8 IOUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 W={mirror_w} L={out_l} ad={mirror_w*0.29} as={mirror_w*0.29} pd={2*(mirror_w+0.29)} ps={2*(mirror_w+0.29)}
 
 * wire loads
 C1 D1 VSS 2f
