@@ -12,7 +12,7 @@ LAYOUT := build/layout
 GDS := $(LAYOUT)/la_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test main phases detuned frames50 crossings stage-op datasheet-plots datasheet-rows seq-reset seq-bench flow clean
+.PHONY: all test main phases detuned frames frames50 crossings stage-op datasheet-plots datasheet-rows seq-reset seq-bench flow clean
 .PHONY: model-params model-records model-transfer model-am-gain model-phase model-carriers
 
 OSDI := build/model/logamp_channel.osdi
@@ -87,7 +87,17 @@ detuned: all $(GDS)
 	python3 scripts/sweep_page.py detuned build/detuned/spec/values.csv doc/detuned.rst \
 		--run "make detuned ($(SWEEP_RUN))"
 
-# Run 50 duty-cycled frames at 1 mV at ff_hot with two mismatch samples, the fewest that signoff draws
+# Run twelve duty-cycled frames at 1 mV at tt and ss_cold, and at ff_hot with two mismatch samples
+# Both runs are made even when the first misses, and either miss ends the target with status 1.
+FRAMES_CONFIG ?= signoff/logamp.toml
+
+frames: all $(GDS)
+	status=0; \
+	signoff sim $(FRAMES_CONFIG) frames --corner tt,ss_cold --samples 0 -j 2 --out build/frames/corners || status=1; \
+	signoff sim $(FRAMES_CONFIG) frames --corner ff_hot --samples 2 -j 2 --out build/frames/mismatch || status=1; \
+	exit $$status
+
+# Run the frames bench over 50 frames at ff_hot with two mismatch samples, the fewest that signoff draws
 frames50: all $(GDS)
 	signoff sim benches/records.toml frames50 --corner ff_hot --samples 2 -j 2 --out build/frames50
 
