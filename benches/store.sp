@@ -42,17 +42,21 @@ RLD ld1 0 1meg
 
 .save v(x6.cfp) v(x6.cfn) v(x6.x) v(vdda) v(isolate) v(x6.main) v(x6.keep)
 * fine steps around both isolating edges, where the hand-over takes tens of ns
-.tran 0.5u 730u 0 0.5u
+.tran 0.5u 760u 0 0.5u
 
 .control
 set num_threads=1
 run
 
-* read the plates before isolate rises and after the hand-over at reconnection has ended
+* read the plates before isolate rises and 1 us after the window opens, once the hand-over has ended
+* Later readings add the integrator's own output as its inner nodes settle after wake, which the
+* loop trims within the window; cf_window_mv shows it 40 us in.
 meas tran cfp_before find v(x6.cfp) at=99u
 meas tran cfn_before find v(x6.cfn) at=99u
-meas tran cfp_after find v(x6.cfp) at=722u
-meas tran cfn_after find v(x6.cfn) at=722u
+meas tran cfp_after find v(x6.cfp) at=718u
+meas tran cfn_after find v(x6.cfn) at=718u
+meas tran cfp_late find v(x6.cfp) at=757u
+meas tran cfn_late find v(x6.cfn) at=757u
 meas tran cfp_asleep find v(x6.cfp) at=700u
 meas tran cfn_asleep find v(x6.cfn) at=700u
 
@@ -85,7 +89,8 @@ let cfn_change_mv = 1000*(cfn_after - cfn_before)
 let cf_frame_fc = 20*cf_change_mv
 let cf_sleep_mv = 1000*((cfp_asleep - cfn_asleep) - (cfp_before - cfn_before))
 let x_minus_cfp_mv = 1000*(x_reconnect - cfp_reconnect)
-print cf_frame_mv cf_change_mv cfp_change_mv cfn_change_mv cf_frame_fc cf_sleep_mv cf_diff_before_mv x_minus_cfp_mv
+let cf_window_mv = 1000*((cfp_late - cfn_late) - (cfp_after - cfn_after))
+print cf_frame_mv cf_change_mv cfp_change_mv cfn_change_mv cf_frame_fc cf_sleep_mv cf_window_mv cf_diff_before_mv x_minus_cfp_mv
 print overlap_isolate_ns overlap_reconnect_ns
 .endc
 .end

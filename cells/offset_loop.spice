@@ -31,12 +31,23 @@ XM9 NB DB VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps
 XM10 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * output copies into X, about 50 pA each, which sets the loop's corner near 40 Hz
-* W=2 PMOS and W=3.3 NMOS units of L=20, two in series each, keep the two ratios within 5% of
-* each other from 0 to 70 C; the models hold no bin longer than L=20
-XM11 X DA XA VDDA sky130_fd_pr__pfet_01v8 W=1.8 L=20 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XM54 XA DA VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.8 L=20 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XM12 X NB XB VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM55 XB NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Two W=1.8 PMOS and two W=3 NMOS units of L=20 in series balance the two ratios at tt. PMOS and
+* NMOS stacks drift apart over corners, which moves O5's offset to +2.6 mV at ss_cold and -1.9 mV
+* at ff_hot. The models hold no bin longer than L=20.
+XM11 X DAG XA VDDA sky130_fd_pr__pfet_01v8 W=1.8 L=20 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XM54 XA DAG VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.8 L=20 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XM12 X NBG XB VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM55 XB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* copy gates held with C_F
+* The diodes wake at nA: NB comes from below and was still 9 mV low 16 us after wake at ff_hot,
+* and DA comes from above, so the copies pushed 1 to 3 fC onto the plate early in each window.
+* The copies' gates (DAG, NBG) are cut from the diodes with the plates, hold their level on
+* their own gate capacitance, and rejoin settled diodes.
+XM72 NB MAIN NBG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM73 NB MAINB NBG VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM74 DA MAIN DAG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM75 DA MAINB DAG VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * clamps for sleep
 * Hold NB at VSS so that it wakes from below with the copy off; local SLEEP from SLEEPB on VDD.
@@ -75,12 +86,12 @@ XM34 KEEPB ISOLATED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12
 XM35 KEEP KEEPB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM36 KEEP KEEPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* main switches, matched: X to the P plate, REF to the N plate
+* main switches, matched: X to the P plate, REF's buffer to the N plate
 * long for leakage; PMOS wells on VDD because VDDA floats in sleep
 XM37 X MAIN CFP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM38 X MAINB CFP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM39 REF MAIN CFN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM40 REF MAINB CFN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM39 REFB MAIN CFN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM40 REFB MAINB CFN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * keeper: two-stage unity-gain buffer from the P plate, biased whenever the channel is awake
 * It must be settled before it takes X: started only with isolate, it dragged the plate 0.7 mV
@@ -103,6 +114,19 @@ XC10 K1 KO sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 * keeper switch, CMOS with its well on VDD; short, so its own charge is small
 XM48 KO KEEP X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM49 KO KEEPB X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* REF buffer, the keeper's twin
+* It drives the N plate's switch from as low an impedance as the keeper gives the P plate's at
+* both edges, so the two switches split their charge alike. On the bare REF diode, the closing
+* switch lifted REF 3 mV and left 0.05 mV more on the N plate than on the P plate at ss_cold.
+XM76 RD REFB RS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM77 R1 REF RS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM78 RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM79 R1 RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM80 RS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM81 REFB R1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM82 REFB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC11 R1 REFB sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * C_F, 20 pF a plate in four 5 pF units
 XC1 CFP VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
