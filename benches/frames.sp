@@ -42,19 +42,16 @@ let vmid = 0.5*v(vdd)[0]
 * find the handover window's end, where frame 1's held sample freezes
 meas tran window_end when v(hold)=$&vmid rise=1 td=4m
 
-* take the references from the same channel while it is still awake and connected
+* read the awake OUT of the same channel while it is still connected
 * Mismatch gives every instance its own draw, so a separate awake twin would differ by its own
-* offset (up to about 1.8 dB at 1 mV). A 1 ms frame is 1.5 carrier periods, so odd frames freeze
-* at the handover window's carrier phase and even frames at the opposite one. Each parity is
-* judged against OUT a whole number of carrier periods before it, two and one ripple periods
-* before the handover window ends, because the untrimmed offset makes the awake OUT differ
-* between the two half cycles too.
+* offset (up to about 1.8 dB at 1 mV). Read OUT one and two ripple periods before the handover
+* window ends, at the window's ripple phase on both carrier half cycles.
 let t_odd = window_end - 2*ripple_period
 let t_even = window_end - ripple_period
 let t_early = window_end - 3*ripple_period
-meas tran reference_odd find v(out) at=$&t_odd
-meas tran reference_even find v(out) at=$&t_even
-meas tran reference_early find v(out) at=$&t_early
+meas tran awake_odd find v(out) at=$&t_odd
+meas tran awake_even find v(out) at=$&t_even
+meas tran awake_early find v(out) at=$&t_early
 foreach t_check $&t_early $&t_odd $&t_even
   let hold_at = 2*vmid
   let isolate_at = 2*vmid
@@ -83,7 +80,7 @@ end
 let slope_mv_per_db = 1000*scale
 
 * check that the awake output had settled, over one carrier period
-let reference_drift_db = (reference_even - reference_early)/scale
+let awake_drift_db = (awake_even - awake_early)/scale
 
 * read OUT and C_F late in every frame, and check every window's end against the handover's
 echo "# frame  window_end_ms  held_OUT_V  C_F_difference_mV" > frames.txt
@@ -116,7 +113,11 @@ while frame <= frames
   let frame = frame + 1
 end
 
-* judge the last odd and the last even frame against their references
+* judge the last odd and the last even frame against the awake OUT at the window's ripple phase
+* A 1 ms frame is 1.5 carrier periods, so alternate windows end on opposite carrier half cycles,
+* and with the untrimmed offset the awake OUT differs between them too. The reference averages
+* the two half cycles, because a single point would give one parity all of that difference and
+* the other none, depending on which ripple period is read.
 if frames - 2*floor(frames/2) = 0
   let held_even = held_all[frames - 1]
   let held_odd = held_all[frames - 2]
@@ -124,10 +125,15 @@ else
   let held_odd = held_all[frames - 1]
   let held_even = held_all[frames - 2]
 end
-let err_odd_db = (held_odd - reference_odd)/scale
-let err_even_db = (held_even - reference_even)/scale
-let err_first_db = (held_all[0] - reference_odd)/scale
-let twin_alternation_db = (reference_odd - reference_even)/scale
+let reference = 0.5*(awake_odd + awake_even)
+let err_odd_db = (held_odd - reference)/scale
+let err_even_db = (held_even - reference)/scale
+
+* split off what duty cycling adds, against the awake OUT on each frame's own half cycle
+let added_odd_db = (held_odd - awake_odd)/scale
+let added_even_db = (held_even - awake_even)/scale
+let added_first_db = (held_all[0] - awake_odd)/scale
+let awake_alternation_db = (awake_odd - awake_even)/scale
 let held_alternation_db = (held_odd - held_even)/scale
 
 * list C_F's change over the run and its largest steps
@@ -146,7 +152,8 @@ meas tran cfp_end find v(xdut.x3.x6_cfp) at=$&window_end
 meas tran cfn_end find v(xdut.x3.x6_cfn) at=$&window_end
 let cf_awake_mv = 1000*((cfp_end - cfn_end) - (cfp_awake - cfn_awake))
 
-print slope_mv_per_db reference_drift_db err_first_db twin_alternation_db held_alternation_db
+print slope_mv_per_db awake_drift_db awake_alternation_db held_alternation_db
+print added_first_db added_odd_db added_even_db
 print cf_first_mv cf_change_mv cf_max_step_mv cf_max_parity_step_mv cf_awake_mv
 print err_odd_db err_even_db
 let err_db = max(abs(err_odd_db), abs(err_even_db))
