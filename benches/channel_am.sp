@@ -28,6 +28,9 @@ CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
+* operating-point guesses for the envelope filter
+.include envelope_start.inc
+
 * la_core runs as its extraction, a flat netlist, so its offset loop's nets are x6_cfp and x6_cfn
 .save v(out) v(isolate) v(hold) v(xdut.vbn) v(xdut.env) v(xdut.x3.x6_cfp) v(xdut.x3.x6_cfn)
 * keep every step under the sequencer output delay

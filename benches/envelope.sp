@@ -2,7 +2,6 @@
 
 .include ../cells/bias_ref.spice
 .include ../cells/track_hold.spice
-.include ../cells/follower.spice
 .include ../cells/envelope.spice
 
 * next section: switch, 7.5 Mohm and a 7.6 pF held node, as the envelope filter draws it

@@ -17,6 +17,9 @@ CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
+* operating-point guesses for the envelope filter
+.include envelope_start.inc
+
 * la_core runs as its extraction, a flat netlist, so its offset loop's nets are x6_cfp and x6_cfn
 .save v(out) v(xdut.x10.e1) v(xdut.x10.e2) v(xdut.x10.e3) v(xdut.x10.e4) v(xdut.x10.e5)
 + v(xdut.x10.e6) v(xdut.x10.e7) v(xdut.x10.e8) v(xdut.x10.e9) v(xdut.env) v(xdut.x3.x6_cfp) v(xdut.x3.x6_cfn) v(xdut.vdda)

@@ -14,6 +14,9 @@ CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
+* operating-point guesses for the envelope filter
+.include envelope_start.inc
+
 .control
 set num_threads=1
 op

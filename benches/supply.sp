@@ -14,6 +14,9 @@ CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
+* Without these guesses a Newton step at ss_cold overflows the res_xhigh_po body and voids the run.
+.include envelope_start.inc
+
 .save i(vdd) v(out) v(xdut.vdda)
 .tran 1u 1.5m 0 2u
 

@@ -1,7 +1,5 @@
 * envelope: ten held RC sections with unity-gain followers
 
-.include follower.spice
-
 * The rectifier sum charges E1 through S1; each later node is driven from the one before by a
 * follower, a switch and its resistor, so the sections do not load each other and the poles sit
 * together. ENV's own follower drives S_TH through DRIVE, so OUT's hold droop never reaches a held
@@ -18,17 +16,19 @@ XS1N2 MID ISOLATEB E1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 * as XS1P1
 XS1P2 MID ISOLATE E1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* R_SUM, 10 Mohm to the foot: sets the slope, about 13 mV/dB at tt
-* res_xhigh_po at minimum width: 2.5 Mohm a unit
-XRSUM1 E1 RSUM1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+* R_SUM, 8.57 Mohm to the foot: sets the slope
+* Six sevenths of the first cut's 10 Mohm, because the tap on O5 adds a seventh saturated rectifier
+* and E1 must stay at the first cut's level under the followers' top at every corner.
+* res_xhigh_po at minimum width: 2.14 Mohm a unit
+XRSUM1 E1 RSUM1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * R_SUM unit
-XRSUM2 RSUM1 RSUM2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRSUM2 RSUM1 RSUM2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * R_SUM unit
-XRSUM3 RSUM2 RSUM3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRSUM3 RSUM2 RSUM3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * R_SUM unit
-XRSUM4 RSUM3 FOOT VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRSUM4 RSUM3 FOOT VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * foot switch, opens the only DC path from E1 in sleep
-* Vgs is the full supply, so L=0.5 costs nothing against 10 Mohm
+* Vgs is the full supply, so L=0.5 costs nothing against R_SUM
 XFOOT FOOT ISOLATEB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy load for the rectifier sum while isolated and awake
@@ -39,24 +39,25 @@ XSD SUM ISOLATE SDS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 * second of the series pair, on only while awake
 XSD2 SDS SLEEPB SD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * R_DUMMY unit, as R_SUM
-XRD1 SD RD1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRD1 SD RD1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * R_DUMMY unit
-XRD2 RD1 RD2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRD2 RD1 RD2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * R_DUMMY unit
-XRD3 RD2 RD3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRD3 RD2 RD3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 * R_DUMMY unit
-XRD4 RD3 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
+XRD4 RD3 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=291.5
 
-* C_E1, four units of 1.7 pF
-* 28.8 um squares: 10 Mohm times 6.8 pF puts the first pole near 2.33 kHz at tt, and each later
-* section, with the follower's output resistance, near 2.25 kHz
-XCE1_1 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=28.8 L=28.8
+* C_E1, four units of 2.0 pF
+* 31.1 um squares, seven sixths of the other sections' units: R_SUM times 7.9 pF keeps the first
+* pole near 2.33 kHz at tt, and each later section, with the follower's output resistance, sits
+* near 2.25 kHz
+XCE1_1 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=31.1 L=31.1
 * unit of C_E1
-XCE1_2 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=28.8 L=28.8
+XCE1_2 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=31.1 L=31.1
 * unit of C_E1
-XCE1_3 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=28.8 L=28.8
+XCE1_3 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=31.1 L=31.1
 * unit of C_E1
-XCE1_4 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=28.8 L=28.8
+XCE1_4 E1 VSS sky130_fd_pr__cap_mim_m3_1 W=31.1 L=31.1
 
 * section 2
 XF1 VDDA VSS VBN E1 F1 follower
@@ -65,7 +66,7 @@ XS2N1 F1 ISOLATEB M2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 XS2P1 F1 ISOLATE M2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2N2 M2 ISOLATEB G2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2P2 M2 ISOLATE G2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R_E2, 7.5 Mohm: the follower's 1/gm of about 2.5 Mohm brings the section to R_SUM's 10 Mohm
+* R_E2, 7.5 Mohm: the follower's 1/gm of about 2.5 Mohm brings the section to 10 Mohm
 XR2_1 G2 R2_1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
 XR2_2 R2_1 R2_2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
 XR2_3 R2_2 E2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=340
@@ -240,20 +241,6 @@ XCENV_4 ENV VSS sky130_fd_pr__cap_mim_m3_1 W=28.8 L=28.8
 
 * output follower, drives S_TH
 XF10 VDDA VSS VBN ENV DRIVE follower
-
-* start the operating point near the zero-input envelope
-* The res_xhigh_po body is a behavioural expression, and a Newton step far off its operating point
-* overflows it; with a guess here the first iterations stay in range. Its resistance also turns
-* negative at kilovolts, and a transient's operating point once settled there (R_SUM at 5 kV, E1 at
-* -1 V), so the transient's operating point is also solved with E1, R_SUM and the dummy held near
-* their idle levels. They are released at the first step and settle within a few time constants.
-.ic v(E1)=0.07 v(RSUM1)=0.0525 v(RSUM2)=0.035 v(RSUM3)=0.0175 v(FOOT)=0
-.ic v(SDS)=0 v(SD)=0 v(RD1)=0 v(RD2)=0 v(RD3)=0
-.nodeset v(SDS)=0 v(SD)=0 v(RD1)=0 v(RD2)=0 v(RD3)=0
-.nodeset v(E1)=0.05 v(RSUM1)=0.0375 v(RSUM2)=0.025 v(RSUM3)=0.0125 v(FOOT)=0 v(G2)=0.05 v(R2_1)=0.05 v(R2_2)=0.05 v(E2)=0.05 v(G3)=0.05 v(R3_1)=0.05 v(R3_2)=0.05 v(E3)=0.05
-+ v(G4)=0.05 v(R4_1)=0.05 v(R4_2)=0.05 v(E4)=0.05 v(G5)=0.05 v(R5_1)=0.05 v(R5_2)=0.05 v(E5)=0.05 v(G6)=0.05 v(R6_1)=0.05 v(R6_2)=0.05 v(E6)=0.05
-+ v(G7)=0.05 v(R7_1)=0.05 v(R7_2)=0.05 v(E7)=0.05 v(G8)=0.05 v(R8_1)=0.05 v(R8_2)=0.05 v(E8)=0.05 v(G9)=0.05 v(R9_1)=0.05 v(R9_2)=0.05 v(E9)=0.05
-+ v(G10)=0.05 v(R10_1)=0.05 v(R10_2)=0.05 v(ENV)=0.05
 
 * wire loads
 C1 MID VSS 2f
