@@ -50,11 +50,15 @@ module logamp_channel(VDD, VSS, INP, INN, OUT, SLEEP, ISOLATE, HOLD);
     // offset loop: small-signal high-pass corner of the chain
     parameter real f_loop = 10.0 from (0:inf);
 
-    // rectifiers: taps at IN and O1 to O4, and the degenerated tap at IN
+    // rectifiers: matched taps on O1 to O5, the small tap at IN and the degenerated tap at IN
     parameter real rect_i0 = 0.5e-9 from [0:inf);
     parameter real rect_im = 15e-9 from (0:inf);
     parameter real rect_vk = 0.074 from (0:inf);
     parameter real rect_p = 1.0 from (0:inf);
+    parameter real in_i0 = 0.5e-9 from [0:inf);
+    parameter real in_im = 15e-9 from (0:inf);
+    parameter real in_vk = 0.074 from (0:inf);
+    parameter real in_p = 1.0 from (0:inf);
     parameter real deg_i0 = 0.4e-9 from [0:inf);
     parameter real deg_im = 12e-9 from (0:inf);
     parameter real deg_vk = 0.19 from (0:inf);
@@ -133,11 +137,12 @@ module logamp_channel(VDD, VSS, INP, INN, OUT, SLEEP, ISOLATE, HOLD);
         I(cf, VSS) <+ 1e-9*V(cf, VSS);
 
         // rectifier sum into E1 through R_SUM while connected
-        isum = `RECT(vin, rect_i0, rect_im, rect_vk, rect_p)
+        isum = `RECT(vin, in_i0, in_im, in_vk, in_p)
              + `RECT(v1, rect_i0, rect_im, rect_vk, rect_p)
              + `RECT(v2, rect_i0, rect_im, rect_vk, rect_p)
              + `RECT(v3, rect_i0, rect_im, rect_vk, rect_p)
              + `RECT(v4, rect_i0, rect_im, rect_vk, rect_p)
+             + `RECT(v5, rect_i0, rect_im, rect_vk, rect_p)
              + `RECT(vin, deg_i0, deg_im, deg_vk, deg_p);
         isum = isum*(1.0 - rect_lambda*(V(e1, VSS) - rect_vref));
         I(e1, VSS) <+ c_sum*ddt(V(e1, VSS)) + V(e1, VSS)/r_off;

@@ -203,16 +203,24 @@ def characterise(run):
     # rectifier laws at the stages' common mode
     folder = run.write_deck("rectifier", "rectifier.sp", {"VCM": f"{vcm:.6f}"})
     run.simulate("rectifier")
-    v, low = model_fit.read_columns(os.path.join(folder, "rectifier_low.txt"), 2)
-    _, high = model_fit.read_columns(os.path.join(folder, "rectifier_high.txt"), 2)
-    for column, prefix in ((0, "rect"), (1, "deg")):
+    v, low = model_fit.read_columns(os.path.join(folder, "rectifier_low.txt"), 3)
+    _, high = model_fit.read_columns(os.path.join(folder, "rectifier_high.txt"), 3)
+    for column, prefix in ((0, "in"), (1, "rect"), (2, "deg")):
         floor, peak, knee, shape = model_fit.fit_rectifier(v, low[:, column])
         parameters.update({f"{prefix}_i0": floor, f"{prefix}_im": peak, f"{prefix}_vk": knee,
                            f"{prefix}_p": shape})
-    parameters["rect_lambda"] = model_fit.output_conductance(v, low[:, 0], high[:, 0], 0.2, 0.9)
+    # matched law from the carrier-rate means, which fall under the DC law
+    carrier = model_fit.read_table(os.path.join(folder, "rectifier_carrier.txt"), 2)
+    dc_law = (parameters["rect_im"], parameters["rect_vk"], parameters["rect_p"])
+    peak, knee, shape = model_fit.fit_rectifier_carrier(carrier[:, 0], carrier[:, 1],
+                                                        parameters["rect_i0"], dc_law)
+    parameters.update({"rect_im": peak, "rect_vk": knee, "rect_p": shape})
+    figures["rect_dc_max_na"] = 1e9*dc_law[0]
+    parameters["rect_lambda"] = model_fit.output_conductance(v, low[:, 1], high[:, 1], 0.2, 0.9)
     parameters["rect_vref"] = 0.2
     figures["rect_max_na"] = 1e9*parameters["rect_im"]
     figures["rect_floor_na"] = 1e9*parameters["rect_i0"]
+    figures["in_max_na"] = 1e9*parameters["in_im"]
     figures["deg_max_na"] = 1e9*parameters["deg_im"]
 
     # envelope filter

@@ -84,6 +84,46 @@ def fit_rectifier(v, current):
     return floor, float(height*peak), float(knee), float(shape)
 
 
+def carrier_mean(amplitude, floor, peak, knee, shape, points=256):
+    """Mean of the rectifier law over one period of a sine of this amplitude."""
+    phase = (np.arange(points) + 0.5)/points*2.0*np.pi
+    return float(np.mean(rectifier(amplitude*np.sin(phase), floor, peak, knee, shape)))
+
+
+def fit_rectifier_carrier(amplitudes, means, floor, start):
+    """Saturation, knee and knee shape of a rectifier from its mean outputs under sine inputs.
+
+    The floor comes from the DC sweep and start is a (peak, knee, shape) guess, usually the DC law.
+    A detector whose gate capacitance holds back each half wave at the crossings gives less than its
+    DC law at the carrier, and this law reproduces its carrier-rate means instead.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if len(amplitudes) < 4 or len(means) != len(amplitudes):
+        raise FitError(f"rectifier carrier: needs four or more amplitudes with a mean each, found "
+                       f"{len(amplitudes)} and {len(means)}")
+    if np.any(amplitudes <= 0.0) or not np.all(np.isfinite(means)) or np.any(means <= floor):
+        raise FitError("rectifier carrier: amplitudes must be positive and means above the floor")
+    if not np.all(np.diff(means[np.argsort(amplitudes)]) > 0.0):
+        raise FitError("rectifier carrier: the mean output does not rise with the amplitude")
+    scale = float(np.max(means))
+
+    def law(a, peak, knee, shape):
+        return np.array([carrier_mean(x, floor/scale, peak, knee, shape) for x in a])
+
+    peak0, knee0, shape0 = start
+    try:
+        (peak, knee, shape), _ = curve_fit(
+            law, amplitudes, means/scale, p0=[peak0/scale, knee0, shape0],
+            bounds=([0.5, 1e-4, 0.5], [4.0, 10.0, 5.0]))
+    except RuntimeError as error:
+        raise FitError(f"rectifier carrier: the law does not fit ({error})") from error
+    worst = np.max(np.abs(law(amplitudes, peak, knee, shape) - means/scale))
+    if worst > 0.02:
+        raise FitError(f"rectifier carrier: the law misses a mean by {100*worst:.1f}% of the largest")
+    return float(peak*scale), float(knee), float(shape)
+
+
 def output_conductance(v, low, high, sum_low, sum_high):
     """Fractional loss of rectifier output per volt on SUM, from saturated currents."""
     strong = np.abs(v) > 0.75*np.max(np.abs(v))

@@ -70,6 +70,41 @@ def test_rectifier_rejects_a_sweep_that_misses_zero():
         model_fit.fit_rectifier(v, model_fit.rectifier(v, 0.5e-9, 15e-9, 0.074, 1.0))
 
 
+def test_rectifier_carrier_recovers_its_law():
+    print("test: matched law from carrier means of a law with 15 nA, knee 74 mV, shape 1.2")
+    amplitudes = np.array([2, 5, 10, 20, 35, 50, 75, 100, 150, 200, 300, 400])*1e-3
+    truth = (0.5e-9, 15e-9, 0.074, 1.2)
+    means = [model_fit.carrier_mean(a, *truth) for a in amplitudes]
+    peak, knee, shape = model_fit.fit_rectifier_carrier(amplitudes, means, 0.5e-9,
+                                                        (12e-9, 0.1, 1.0))
+    assert peak == pytest.approx(15e-9, rel=1e-3)
+    assert knee == pytest.approx(0.074, rel=1e-2)
+    assert shape == pytest.approx(1.2, rel=2e-2)
+
+
+def test_rectifier_carrier_mean_of_a_known_law():
+    print("test: a hard-limited law averages to its peak, a linear one to 2/pi of its peak, half for twice the knee")
+    assert model_fit.carrier_mean(1.0, 0.0, 10e-9, 1e-4, 1.0) == pytest.approx(10e-9, rel=1e-3)
+    small = model_fit.carrier_mean(1e-3, 0.0, 10e-9, 0.1, 1.0)
+    assert small == pytest.approx(10e-9*1e-2*2/np.pi, rel=1e-3)
+    assert model_fit.carrier_mean(1e-3, 0.0, 10e-9, 0.2, 1.0) == pytest.approx(small/2, rel=1e-3)
+
+
+def test_rectifier_carrier_order_and_bad_input():
+    print("test: amplitudes in either order give one law; too few, or falling means, fail")
+    amplitudes = np.array([400, 200, 100, 50, 20, 10, 5])*1e-3
+    means = [model_fit.carrier_mean(a, 0.4e-9, 13e-9, 0.08, 1.0) for a in amplitudes]
+    peak, _, _ = model_fit.fit_rectifier_carrier(amplitudes, means, 0.4e-9, (15e-9, 0.07, 1.0))
+    assert peak == pytest.approx(13e-9, rel=1e-3)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_rectifier_carrier(amplitudes[:3], means[:3], 0.4e-9, (15e-9, 0.07, 1.0))
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_rectifier_carrier(amplitudes, means[::-1], 0.4e-9, (15e-9, 0.07, 1.0))
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_rectifier_carrier(amplitudes, [np.nan]*len(means), 0.4e-9,
+                                        (15e-9, 0.07, 1.0))
+
+
 def test_output_conductance_sign():
     print("test: less current at the higher SUM level is a positive loss")
     v = np.linspace(-0.4, 0.4, 81)

@@ -15,18 +15,21 @@ CSRC src inp 1n
 XC vdd vdda 0 vbn inp inn isolate isolateb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
 
 * rectifier loads on every tap, into a fixed SUM level
-XR0 vdda 0 vbn inp inn s0 rectifier
+XR0 vdda 0 vbn inp inn s0 rectifier pair_w=1 pair_l=1 mirror_w=1 mirror_l=2 out_l=2
 XR1 vdda 0 vbn o1p o1n s1 rectifier
 XR2 vdda 0 vbn o2p o2n s2 rectifier
 XR3 vdda 0 vbn o3p o3n s3 rectifier
 XR4 vdda 0 vbn o4p o4n s4 rectifier
-XR5 vdda 0 vbn inp inn s5 rectifier deg_l=2090 tail_l=2 out_l=13
+XR5 vdda 0 vbn inp inn s5 rectifier deg_l=2090 tail_l=2 out_l=13 pair_w=1 pair_l=1 mirror_w=1
++ mirror_l=2
+XR6 vdda 0 vbn o5p o5n s6 rectifier
 VS0 s0 0 0.5
 VS1 s1 0 0.5
 VS2 s2 0 0.5
 VS3 s3 0 0.5
 VS4 s4 0 0.5
 VS5 s5 0 0.5
+VS6 s6 0 0.5
 
 .save v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(xc.vcm)
 
