@@ -15,7 +15,7 @@ XBIAS vdd 0 sleep sleepb vdda vbn bias_ref
 * sensor behind 1 nF, the noise analysis input
 VSRC src inn dc 0 ac 1
 CSRC src inp 1n
-XDUT vdd vdda 0 vbn inp inn isolate isolateb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
+XDUT vdd vdda 0 vbn inp inn isolate isolateb sleepb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
 
 * rectifiers on the stage inputs and on O5 as in logamp_channel, summed into a resistor
 XL1 vdda 0 vbn inp inn sum rectifier pair_w=1 pair_l=1 mirror_w=1 mirror_l=2 out_l=2

@@ -5,7 +5,7 @@
 
 * Five stages, the offset loop from O5 into stage 2's loads, the VCM replica and the input bias.
 * INP and INN are cut from VCM in sleep and hold their charge on the gates and the sensor.
-.subckt la_core VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N
+.subckt la_core VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N
 
 * stage 1: four default stages in parallel, 4.5 uA and an 800 um2 pair for flicker noise
 * Repeat the default tail and loads rather than scale them, so stage 1's common mode and gain
@@ -22,7 +22,7 @@ X4 VDDA VSS VBN O3P O3N O4P O4N la_stage
 X5 VDDA VSS VBN O4P O4N O5P O5N la_stage
 
 * offset loop senses O5, injects at O2
-X6 VDD VDDA VSS VBN O5P O5N O2P O2N ISOLATE ISOLATEB offset_loop
+X6 VDD VDDA VSS VBN O5P O5N O2P O2N ISOLATE ISOLATEB SLEEPB offset_loop
 
 * VCM replica: one stage side at full tail current, R_CM in series with both R_L in parallel
 XM1 VCM VCM VT VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=41 ps=41

@@ -17,7 +17,7 @@ X1 VDD VSS SLEEP ISOLATE HOLD SLEEPB ISOLATEB HOLDB control_buffer
 X2 VDD VSS SLEEP SLEEPB VDDA VBN bias_ref
 
 * limiting chain with the offset loop
-X3 VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N la_core
+X3 VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N la_core
 
 * rectifiers at the stage inputs and at O5
 * The taps at IN keep the small first-cut devices. They count only from tens of mV, where a few mV

@@ -28,6 +28,16 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
+# Draw a via1 with its met1 pad upright, for stripes too close for the kit's wide pad
+proc via1_upright {x y} {
+    box [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
+    paint via1
+    box grow n 0.03um
+    box grow s 0.03um
+    paint m1
+    paint m2
+}
+
 # Step from met1 at y - 0.6 to met4 at y + 0.6, with no cut stacked on another
 proc stack_m1_m4 {x y} {
     via via1 $x [expr {$y - 0.6}]
@@ -39,21 +49,35 @@ proc stack_m1_m4 {x y} {
 
 # ---- device cells ----
 
-# kind W L fingers; PMOS get the kit's n-tap ring, NMOS sit on the row's tap strip
+# kind W L fingers and threshold flavour; PMOS get the kit's n-tap ring, NMOS sit on the row's tap strip
 set mos_types {
-    pair1   {n 25   4  2}
-    pair    {n 10   4  2}
-    diode   {n 10   1  2}
-    tail    {n 4    4  1}
-    switch  {n 0.42 4  1}
-    switchp {p 0.42 4  1}
-    sense   {n 2    2  1}
-    senset  {n 0.42 18 1}
-    load    {p 5    1  1}
-    copy    {p 0.42 18 1}
-    refp    {p 1    2  1}
-    refn    {n 2    1  1}
-    auxt    {n 1    10 1}
+    pair1   {n 25   4    2}
+    pair    {n 10   4    2}
+    diode   {n 10   1    2}
+    tail    {n 4    4    1}
+    switch  {n 0.42 4    1}
+    switchp {p 0.42 4    1}
+    sense   {n 8    8    1}
+    senset  {n 0.42 18   1}
+    mirror  {p 20   2    2}
+    nbdiode {n 20   2    2}
+    copyp   {p 1.8  20   1}
+    copyn   {n 3    20   1}
+    refp    {p 1    2    1}
+    refn    {n 2    1    1}
+    logicp  {p 0.42 0.5  1 hvt}
+    logicn  {n 0.42 0.5  1}
+    delayp  {p 0.42 8    1}
+    delayn  {n 0.42 16   1}
+    kpair   {n 10   2    1}
+    kmirror {p 2    4    1 lvt}
+    kdrive  {p 4    4    1 lvt}
+    ktail   {n 1    4    1}
+    ksink   {n 2    4    1}
+    keyn    {n 0.42 0.15 1}
+    keyp    {p 0.42 0.15 1}
+    aux     {n 2    2    1}
+    auxt    {n 1    10   1}
 }
 
 # Resistor segments: model and drawn length
@@ -69,8 +93,11 @@ set res_types {
 
 puts "la_core: generating device cells"
 foreach {tag spec} $mos_types {
-    lassign $spec kind w l nf
+    lassign $spec kind w l nf flavour
     set model [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    if {$flavour ne ""} {
+        append model _$flavour
+    }
     set cell($tag) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
         w $w l $l nf $nf m 1 guard [expr {$kind eq "p"}]]
 }
@@ -79,8 +106,17 @@ foreach {tag spec} $res_types {
     set cell(r_$tag) [magic::gencell_makecell sky130::sky130_fd_pr__${model}_0p35 \
         w 0.35 l $l nx 1 m 1 guard 0]
 }
+# MIM units, W and L
+set mim_types {
+    cf      {50 50}
+    miller  {14 14}
+    delay   {3  3}
+}
 # 50 um exceeds the generator's dialog limit of 30 um, so its check is skipped; the rule decks have no maximum
-set cell(cap) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 50 l 50 nx 1 ny 1]
+foreach {tag spec} $mim_types {
+    lassign $spec w l
+    set cell(c_$tag) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
+}
 
 # Open the top cell after the generators, which leave another cell in edit
 load la_core
@@ -90,27 +126,54 @@ edit
 # ---- MOS geometry ----
 
 # The offsets are those of the kit's MOS generator at these sizes; LVS finds any that move.
+# The hvt and lvt PMOS are drawn exactly as the regular one.
+
+# Distance from a MOS centre to its outer stripes
+proc mos_span {tag} {
+    global mos_types
+    lassign [dict get $mos_types $tag] kind w l nf
+    set p [expr {$l + 0.29}]
+    return [expr {$nf == 1 ? $p / 2 : $p}]
+}
+
+# Height of the gate contacts above a MOS centre
+proc mos_gate_y {tag} {
+    global mos_types
+    lassign [dict get $mos_types $tag] kind w l nf
+    return [expr {$w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
+}
+
+# Take a short gate out beside the source stripe on met1, because three met2 risers do not fit
+# between the stripes of a device under L = 0.6
+proc mos_gate_jog {tag} {
+    global mos_types
+    lassign [dict get $mos_types $tag] kind w l nf
+    set span [mos_span $tag]
+    return [expr {($nf == 1 && $span < 0.45) ? $span + 0.45 : 0.0}]
+}
+
 # Terminals of a MOS centred at (x, y): {x y net role}, the stripes, the gate and a PMOS ring
 proc mos_terminals {tag x y nets} {
     global mos_types
     lassign [dict get $mos_types $tag] kind w l nf
     lassign $nets drain gate source body
     set p [expr {$l + 0.29}]
+    set span [mos_span $tag]
     set stripe_y [expr {$y + max(0.0, $w / 2.0 - 0.35)}]
     if {$nf == 1} {
-        set found [list [list [expr {$x - $p / 2}] $stripe_y $drain stripe] \
-                       [list [expr {$x + $p / 2}] $stripe_y $source stripe]]
-        set gate_x $x
+        set role [expr {[mos_gate_jog $tag] > 0 ? "narrow" : "stripe"}]
+        set found [list [list [expr {$x - $span}] $stripe_y $drain $role] \
+                       [list [expr {$x + $span}] $stripe_y $source $role]]
+        set gate_x [expr {$x + [mos_gate_jog $tag]}]
     } else {
-        set found [list [list [expr {$x - $p}] $stripe_y $drain stripe] \
+        set found [list [list [expr {$x - $span}] $stripe_y $drain stripe] \
                        [list $x $stripe_y $source stripe] \
-                       [list [expr {$x + $p}] $stripe_y $drain stripe]]
+                       [list [expr {$x + $span}] $stripe_y $drain stripe]]
         set gate_x [expr {$x - $p / 2}]
     }
-    set gate_y [expr {$y + $w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
-    lappend found [list $gate_x $gate_y $gate gate]
+    lappend found [list $gate_x [expr {$y + [mos_gate_y $tag]}] $gate gate]
     if {$kind eq "p"} {
-        lappend found [list [expr {$x - $l / 2.0 - 0.715}] $y $body ring]
+        lappend found [list [expr {$x - $span - 0.57}] $y $body ring]
     }
     return $found
 }
@@ -119,19 +182,19 @@ proc mos_terminals {tag x y nets} {
 proc mos_half {tag} {
     global mos_types
     lassign [dict get $mos_types $tag] kind w l nf
+    set span [mos_span $tag]
     if {$kind eq "p"} {
-        return [list [expr {$l / 2.0 + 0.98}] [expr {$w / 2.0 + 1.095}]]
+        return [list [expr {$span + 0.835}] [expr {$w / 2.0 + 1.095}]]
     }
-    set p [expr {$l + 0.29}]
-    return [list [expr {$nf == 1 ? $p / 2 + 0.145 : $p + 0.145}] [expr {$w / 2.0 + 0.44}]]
+    return [list [expr {$span + 0.145}] [expr {$w / 2.0 + 0.44}]]
 }
 
 # ---- floorplan ----
 
-# Three rows of transistors, each with a channel of met3 tracks above it, then a row of resistor
-# segments and C_F on the right. A transistor terminal rises to its track on met2, a resistor
-# terminal drops to the top channel on met4, and nets that leave a channel run on met4 verticals
-# in the spine at the left edge.
+# Four rows of transistors, each with a channel of met3 tracks above it, then a row of resistor
+# segments, and the MIM capacitors on the right. A transistor terminal rises to its track on met2,
+# a resistor terminal drops to the top channel on met4, a capacitor plate drops to its channel on
+# met4, and nets that leave a channel run on met4 verticals in the spine at the left edge.
 
 # Rows of {name type nets}, nets as D G S (and B for PMOS), placed left to right.
 # Stage 1's units alternate INP and INN sides as A B B A A B B A between two dummies, so that
@@ -159,7 +222,9 @@ set row(1) {
     m6      switchp {BN ISOLATE INN VDD}
 }
 
-# Stages 2 to 5, then the offset loop with its auxiliary pair at the end, beside C_F
+# Stages 2 to 5, then the offset loop: the sense pair side by side, the three W = 40 diodes and
+# copy together, the keeper with its input pair side by side, the switches and the auxiliary pair
+# beside C_F
 set row(2) {
     x2.m1   pair    {O2N O1P X2_TAIL}
     x2.m2   pair    {O2P O1N X2_TAIL}
@@ -173,56 +238,97 @@ set row(2) {
     x5.m1   pair    {O5N O4P X5_TAIL}
     x5.m2   pair    {O5P O4N X5_TAIL}
     x5.m3   tail    {X5_TAIL VBN VSS}
-    x6.m7   load    {DA DA VDDA VDDA}
     x6.m1   sense   {DA O5P ST}
     x6.m2   sense   {DB O5N ST}
-    x6.m8   load    {DB DB VDDA VDDA}
-    x6.m11  switch  {NB NB VSS}
-    x6.m12  switch  {X NB VSS}
-    x6.m13  refp    {RP RP VDDA VDDA}
-    x6.m23  refp    {REF RP VDDA VDDA}
-    x6.m14  switch  {RP VBN VSS}
-    x6.m24  refn    {REF REF RM}
-    x6.m25  refn    {RM RM VSS}
-    x6.m21  auxt    {AS1 VBN VSS}
-    x6.m22  auxt    {AS2 VBN VSS}
-    x6.m15  switch  {X ISOLATEB CFP}
-    x6.m16  switchp {X ISOLATE CFP VDD}
-    x6.m17  switch  {REF ISOLATEB CFN}
-    x6.m18  switchp {REF ISOLATE CFN VDD}
-    x6.m19  sense   {O2P CFP AS1}
-    x6.m20  sense   {O2N CFN AS2}
+    x6.m7   mirror  {DA DA VDDA VDDA}
+    x6.m8   mirror  {DB DB VDDA VDDA}
+    x6.m9   mirror  {NB DB VDDA VDDA}
+    x6.m10  nbdiode {NB NB VSS}
+    x6.m43  kmirror {KD KD VDDA VDDA}
+    x6.m44  kmirror {K1 KD VDDA VDDA}
+    x6.m46  kdrive  {KO K1 VDDA VDDA}
+    x6.m41  kpair   {KD KO KS}
+    x6.m42  kpair   {K1 CFP KS}
+    x6.m45  ktail   {KS VBN VSS}
+    x6.m47  ksink   {KO VBN VSS}
+    x6.m48  keyn    {KO KEEP X}
+    x6.m49  keyp    {KO KEEPB X VDD}
+    x6.m37  switch  {X MAIN CFP}
+    x6.m38  switchp {X MAINB CFP VDD}
+    x6.m39  switch  {REF MAIN CFN}
+    x6.m40  switchp {REF MAINB CFN VDD}
+    x6.m50  aux     {O2P CFP AS1}
+    x6.m51  aux     {O2N CFN AS2}
 }
 
-# The offset loop's long series devices
+# The offset loop's logic on VDD, then the NMOS output copies, the N plate reference and the
+# auxiliary tails
 set row(3) {
+    x6.m13  logicp  {SLEEPL SLEEPB VDD VDD}
+    x6.m14  logicn  {SLEEPL SLEEPB VSS}
+    x6.m15  logicn  {NB SLEEPL VSS}
+    x6.m21  delayp  {ISOLATEDB ISOLATE VDD VDD}
+    x6.m22  delayn  {ISOLATEDB ISOLATE VSS}
+    x6.m23  logicp  {ISOLATED ISOLATEDB VDD VDD}
+    x6.m24  logicn  {ISOLATED ISOLATEDB VSS}
+    x6.m25  logicp  {MAIN ISOLATE VDD VDD}
+    x6.m26  logicp  {MAIN ISOLATED VDD VDD}
+    x6.m27  logicn  {MAIN ISOLATE MN}
+    x6.m28  logicn  {MN ISOLATED VSS}
+    x6.m29  logicp  {MAINB MAIN VDD VDD}
+    x6.m30  logicn  {MAINB MAIN VSS}
+    x6.m31  logicp  {KP ISOLATE VDD VDD}
+    x6.m32  logicp  {KEEPB ISOLATED KP VDD}
+    x6.m33  logicn  {KEEPB ISOLATE VSS}
+    x6.m34  logicn  {KEEPB ISOLATED VSS}
+    x6.m35  logicp  {KEEP KEEPB VDD VDD}
+    x6.m36  logicn  {KEEP KEEPB VSS}
+    x6.m12  copyn   {X NB XB}
+    x6.m55  copyn   {XB NB VSS}
+    x6.m16  refp    {RP RP VDDA VDDA}
+    x6.m18  refp    {REF RP VDDA VDDA}
+    x6.m17  switch  {RP VBN VSS}
+    x6.m19  refn    {REF REF RM}
+    x6.m20  refn    {RM RM VSS}
+    x6.m52  auxt    {AS1 VBN VSS}
+    x6.m53  auxt    {AS2 VBN VSS}
+}
+
+# Both sense tail stacks, then the PMOS output copies
+set row(4) {
     x6.m3   senset  {ST VBN STA}
     x6.m4   senset  {STA VBN STB}
     x6.m5   senset  {STB VBN STC}
     x6.m6   senset  {STC VBN VSS}
-    x6.m9   copy    {X DA XA1 VDDA}
-    x6.m26  copy    {XA1 DA XA2 VDDA}
-    x6.m27  copy    {XA2 DA VDDA VDDA}
-    x6.m10  copy    {NB DB NB1 VDDA}
-    x6.m28  copy    {NB1 DB NB2 VDDA}
-    x6.m29  copy    {NB2 DB VDDA VDDA}
+    x6.m56  senset  {ST VBN STD}
+    x6.m57  senset  {STD VBN STE}
+    x6.m58  senset  {STE VBN STF}
+    x6.m59  senset  {STF VBN VSS}
+    x6.m11  copyp   {X DA XA VDDA}
+    x6.m54  copyp   {XA DA VDDA VDDA}
 }
+set row_numbers {1 2 3 4}
+set top_channel [lindex $row_numbers end]
 
 # Tracks of each channel, bottom to top
+# The C_F tracks lie between switch controls, which hold still in sleep, so that both plates
+# couple alike.
 set tracks(1) {VSS VBN X1A_TAIL X1B_TAIL X1C_TAIL X1D_TAIL O1N O1P INP INN VCM VT BP BN
     ISOLATEB ISOLATE VDD}
 set tracks(2) {VSS VBN O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N X2_TAIL X3_TAIL X4_TAIL X5_TAIL
-    DA DB ST VDDA NB X RP REF RM AS1 AS2 ISOLATEB CFP ISOLATE CFN VDD}
-set tracks(3) {VSS VBN VDDA ST STA STB STC X DA XA1 XA2 NB DB NB1 NB2
+    ST DA DB VDDA NB REF KD KS K1 KO X AS1 AS2 VDD KEEPB KEEP CFP MAIN CFN MAINB}
+set tracks(3) {VSS VBN VDDA VDD SLEEPB SLEEPL NB ISOLATE ISOLATEDB ISOLATED MN MAIN MAINB KP KEEPB
+    KEEP X XB RP REF RM AS1 AS2}
+set tracks(4) {VSS VBN VDDA ST STA STB STC STD STE STF X DA XA
     O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N VCM BP BN AS1 AS2}
 
 # Spine verticals, left to right, ports first
-set spine {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N
-    O5P O5N VCM BP BN DA DB ST X NB AS1 AS2}
-set ports {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N}
+set spine {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB O1P O1N O2P O2N O3P O3N O4P O4N
+    O5P O5N VCM BP BN DA ST X NB REF AS1 AS2 MAIN MAINB KEEP KEEPB}
+set ports {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N}
 
 # Inner nets that benches probe, with the flat schematic name each keeps after extraction
-set inner_labels {VCM VCM BP BP BN BN CFP X6_CFP CFN X6_CFN
+set inner_labels {VCM VCM BP BP BN BN CFP X6_CFP CFN X6_CFN X X6_X
     X1A_TAIL X1A_TAIL X1B_TAIL X1B_TAIL X1C_TAIL X1C_TAIL X1D_TAIL X1D_TAIL
     X2_TAIL X2_TAIL X3_TAIL X3_TAIL X4_TAIL X4_TAIL X5_TAIL X5_TAIL}
 
@@ -285,10 +391,19 @@ proc place_row {number y_base} {
             lappend terminals($number) [concat $terminal [list $name]]
         }
         # Join the gate contacts of the two fingers
+        set gate_y [expr {$y + [mos_gate_y $tag]}]
         if {$nf == 2} {
             set p [expr {$l + 0.29}]
-            set gate_y [expr {$y + $w / 2.0 + 0.275}]
             rect m1 [expr {$cx - $p / 2}] [expr {$gate_y - 0.115}] [expr {$cx + $p / 2}] [expr {$gate_y + 0.115}]
+        }
+        set jog [mos_gate_jog $tag]
+        if {$jog > 0} {
+            rect m1 $cx [expr {$gate_y - 0.115}] [expr {$cx + $jog + 0.13}] [expr {$gate_y + 0.115}]
+        }
+        # Extend the bottom gate contact of an L = 0.15 device, which is under the met1 area rule
+        if {$l < 0.2} {
+            set bottom_y [expr {2 * $y - $gate_y}]
+            rect m1 [expr {$cx - 0.145}] [expr {$bottom_y - 0.28}] [expr {$cx + 0.145}] [expr {$bottom_y + 0.115}]
         }
         set x [expr {$cx + $half_w}]
         set previous $kind
@@ -308,7 +423,11 @@ proc wire_row {number} {
             rect m1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
             set y [expr {$y + 0.3}]
         }
-        via via1 $x $y
+        if {$role eq "narrow"} {
+            via1_upright $x $y
+        } else {
+            via via1 $x $y
+        }
         rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $y_track
         via via2 $x $y_track
         reach $number $net $x
@@ -396,12 +515,46 @@ proc serpentine_tail {tag x y_base n} {
     return [list [expr {$x + $last * $pitch_res}] [lindex $heads $last $side]]
 }
 
+# ---- capacitors ----
+
+# Half width and half height of a MIM unit, whose bottom plate overhangs the capacitor
+proc mim_half {tag} {
+    global mim_types
+    lassign [dict get $mim_types $tag] w l
+    return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
+}
+
+# Place a column of MIM units centred at x and ys, and take both plates down to their tracks on met4
+proc mim_column {tag x ys top bottom channel} {
+    global cell mim_types
+    lassign [dict get $mim_types $tag] w l
+    foreach y $ys {
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $cell(c_$tag) child 0 0 parent ${x}um ${y}um
+    }
+    set y_top [expr {[tcl::mathfunc::max {*}$ys] + $l / 2.0}]
+
+    # Run a wide strip over the top plates
+    set x_top [expr {$x - 0.73}]
+    set y_track [track_y $channel $top]
+    rect m4 [expr {$x_top - 1.0}] $y_track [expr {$x_top + 1.0}] $y_top
+    via via3 $x_top $y_track
+    reach $channel $top $x_top
+
+    # Extend the cell's own bottom plate strip
+    set x_bottom [expr {$x + $w / 2.0 + 0.67}]
+    set y_track [track_y $channel $bottom]
+    rect m4 [expr {$x_bottom - 0.24}] $y_track [expr {$x_bottom + 0.24}] [expr {$y_top + 0.14}]
+    via via3 $x_bottom $y_track
+    reach $channel $bottom $x_bottom
+}
+
 # ---- build ----
 
 puts "la_core: placing transistor rows"
 set vss_taps {}
 set y 0.0
-foreach number {1 2 3} {
+foreach number $row_numbers {
     set tap_y [expr {$y + 0.5}]
     set top [place_row $number [expr {$tap_y + 0.8}]]
     tap_strip $tap_y [expr {$row_end($number) + 1.0}]
@@ -413,7 +566,7 @@ foreach number {1 2 3} {
     set channel_y($number) $top
     set y [expr {$top + $pitch_track * [llength $tracks($number)] + 0.6}]
 }
-foreach number {1 2 3} {
+foreach number $row_numbers {
     wire_row $number
 }
 
@@ -466,47 +619,43 @@ set res_end [expr {$x + 3 * $pitch_res}]
 # Drop each resistor terminal to its track
 foreach stub $res_terminals {
     lassign $stub x y net
-    set y_track [track_y 3 $net]
+    set y_track [track_y $top_channel $net]
     rect m4 [expr {$x - 0.15}] $y_track [expr {$x + 0.15}] $y
     via via3 $x $y_track
-    reach 3 $net $x
+    reach $top_channel $net $x
 }
 
-puts "la_core: placing C_F"
-# Two columns of four 50 um units, CFP then CFN, beside the aux pair and above channel 2, whose
-# tracks they come down to. The C_F tracks lie between nets that hold still in sleep, to keep
-# both plates' coupling alike.
+puts "la_core: placing the capacitors"
+# The Miller and delay capacitors stand in a column right of the rows, above the channels they
+# come down to. C_F is two columns of four 50 um units further right, CFP then CFN, above
+# channel 2, whose tracks reach no farther than the small column, so no m3 track runs under C_F.
 set right 0
-foreach number {1 2 3} {
+foreach number $row_numbers {
     set right [expr {max($right, $row_end($number))}]
 }
 set right [expr {max($right, $res_end)}]
-set cap_x(CFP) [grid [expr {$right + 30.0}]]
+set x [expr {$right + 4.0}]
+foreach {tag top bottom channel} {miller K1 KO 2 delay ISOLATEDB VSS 3} {
+    lassign [mim_half $tag] half_w half_h
+    set cx [grid [expr {$x + $half_w}]]
+    set cy [grid [expr {$y_res + $half_h + 1.0}]]
+    mim_column $tag $cx [list $cy] $top $bottom $channel
+    set x [expr {$cx + $half_w + 3.0}]
+}
+
+set cap_x(CFP) [grid [expr {$x + 1.0 + [lindex [mim_half cf] 0]}]]
 set cap_x(CFN) [grid [expr {$cap_x(CFP) + 54.5}]]
 set cap_y0 [grid [expr {$channel_y(2) + $pitch_track * [llength $tracks(2)] + 28.0}]]
 foreach net {CFP CFN} {
+    set ys {}
     for {set i 0} {$i < 4} {incr i} {
-        set cy [expr {$cap_y0 + 53.0 * $i}]
-        box $cap_x($net)um ${cy}um $cap_x($net)um ${cy}um
-        getcell $cell(cap) child 0 0 parent $cap_x($net)um ${cy}um
+        lappend ys [expr {$cap_y0 + 53.0 * $i}]
     }
-    set cap_top [expr {$cap_y0 + 53.0 * 3 + 25.0}]
-    # Take the top plates down to the net's track
-    set x_top [expr {$cap_x($net) - 0.73}]
-    set y_track [track_y 2 $net]
-    rect m4 [expr {$x_top - 1.0}] $y_track [expr {$x_top + 1.0}] $cap_top
-    via via3 $x_top $y_track
-    reach 2 $net $x_top
-    # Take the bottom plates down to VSS from the cell's own met4 strip
-    set x_bottom [expr {$cap_x($net) + 25.67}]
-    set y_track [track_y 2 VSS]
-    rect m4 [expr {$x_bottom - 0.24}] $y_track [expr {$x_bottom + 0.24}] [expr {$cap_top + 0.14}]
-    via via3 $x_bottom $y_track
-    reach 2 VSS $x_bottom
+    mim_column cf $cap_x($net) $ys $net VSS 2
 }
 
 puts "la_core: drawing tracks and spine"
-foreach number {1 2 3} {
+foreach number $row_numbers {
     set names($number) {}
     foreach key [array names reached $number,*] {
         lappend names($number) [lindex [split $key ,] 1]
@@ -516,7 +665,7 @@ foreach net $spine {
     set spine_ys($net) {}
 }
 set spine_ys(VSS) $vss_taps
-foreach number {1 2 3} {
+foreach number $row_numbers {
     foreach net $names($number) {
         set xs $reached($number,$net)
         set y_track [track_y $number $net]
@@ -534,9 +683,13 @@ foreach number {1 2 3} {
 }
 
 # Every net that reaches two channels must run in the spine
-foreach net [lsort -unique [concat $names(1) $names(2) $names(3)]] {
+set all_names {}
+foreach number $row_numbers {
+    lappend all_names {*}$names($number)
+}
+foreach net [lsort -unique $all_names] {
     set count 0
-    foreach number {1 2 3} {
+    foreach number $row_numbers {
         if {[lsearch -exact $names($number) $net] >= 0} {
             incr count
         }
@@ -565,7 +718,7 @@ foreach net $ports {
 }
 foreach {net text} $inner_labels {
     set placed 0
-    foreach number {1 2 3} {
+    foreach number $row_numbers {
         if {!$placed && [info exists reached($number,$net)]} {
             set x [tcl::mathfunc::min {*}$reached($number,$net)]
             set y [track_y $number $net]

@@ -12,7 +12,7 @@ XB vdd 0 sleep sleepb vdda vbn bias_ref
 BSRC src sx V = 0.3*sin(2*pi*1500*time)
 VAC sx inn dc 0 ac 1
 CSRC src inp 1n
-XC vdd vdda 0 vbn inp inn isolate isolateb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
+XC vdd vdda 0 vbn inp inn isolate isolateb sleepb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n la_core
 
 * rectifier loads on every tap, into a fixed SUM level
 XR0 vdda 0 vbn inp inn s0 rectifier pair_w=1 pair_l=1 mirror_w=1 mirror_l=2 out_l=2
