@@ -8,11 +8,12 @@
 * shorter tails (tail_l) with a res_high_po, and scales its output back down with a longer output device
 * (out_l), because the behavioural res_xhigh_po body stalls the transient at these swings.
 * pair_w, pair_l, mirror_w and mirror_l size the detector pair and every mirror device. The defaults
-* are the matched taps on O1 to O5. A held sample sees a detector's offset to first order, and the
-* offset of pair and mirrors together must stay under 1 mV (sigma) at the pair's input, which takes
-* 100 um2 a device in these models (25 um2 gave 1.9 mV, the first cut's devices 8.4 mV).
-.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=18 out_l=10 pair_w=10 pair_l=10
-+ mirror_w=10 mirror_l=10
+* are the matched taps on O1 to O5, 25 um2 a device, because a held sample sees a detector's offset
+* to first order. They give 1.9 mV (sigma) at the pair's input, against 8.4 mV for the first cut's
+* devices. 100 um2 reaches 0.9 mV, but its gate capacitance holds back each half wave at the
+* crossings, and the ripple that this adds puts the wake row over its limit at ff_hot.
+.subckt rectifier VDDA VSS VBN INP INN IOUT deg_l=0.5 tail_l=18 out_l=5 pair_w=5 pair_l=5
++ mirror_w=5 mirror_l=5
 
 * detector pair, deep weak inversion at 8.5 nA a side
 * W/L stays 1 at every size, so that the matched taps keep the first cut's knee
