@@ -255,8 +255,15 @@ set row(2) {
     x6.m49  keyp    {KO KEEPB X VDD}
     x6.m37  switch  {X MAIN CFP}
     x6.m38  switchp {X MAINB CFP VDD}
-    x6.m39  switch  {REF MAIN CFN}
-    x6.m40  switchp {REF MAINB CFN VDD}
+    x6.m39  switch  {REFB MAIN CFN}
+    x6.m40  switchp {REFB MAINB CFN VDD}
+    x6.m82  ksink   {REFB VBN VSS}
+    x6.m80  ktail   {RS VBN VSS}
+    x6.m77  kpair   {R1 REF RS}
+    x6.m76  kpair   {RD REFB RS}
+    x6.m81  kdrive  {REFB R1 VDDA VDDA}
+    x6.m79  kmirror {R1 RD VDDA VDDA}
+    x6.m78  kmirror {RD RD VDDA VDDA}
     x6.m50  aux     {O2P CFP AS1}
     x6.m51  aux     {O2N CFN AS2}
 }
@@ -283,8 +290,10 @@ set row(3) {
     x6.m34  logicn  {KEEPB ISOLATED VSS}
     x6.m35  logicp  {KEEP KEEPB VDD VDD}
     x6.m36  logicn  {KEEP KEEPB VSS}
-    x6.m12  copyn   {X NB XB}
-    x6.m55  copyn   {XB NB VSS}
+    x6.m72  switch  {NB MAIN NBG}
+    x6.m73  switchp {NB MAINB NBG VDD}
+    x6.m12  copyn   {X NBG XB}
+    x6.m55  copyn   {XB NBG VSS}
     x6.m16  refp    {RP RP VDDA VDDA}
     x6.m18  refp    {REF RP VDDA VDDA}
     x6.m17  switch  {RP VBN VSS}
@@ -304,8 +313,10 @@ set row(4) {
     x6.m57  senset  {STD VBN STE}
     x6.m58  senset  {STE VBN STF}
     x6.m59  senset  {STF VBN VSS}
-    x6.m11  copyp   {X DA XA VDDA}
-    x6.m54  copyp   {XA DA VDDA VDDA}
+    x6.m74  switch  {DA MAIN DAG}
+    x6.m75  switchp {DA MAINB DAG VDD}
+    x6.m11  copyp   {X DAG XA VDDA}
+    x6.m54  copyp   {XA DAG VDDA VDDA}
 }
 set row_numbers {1 2 3 4}
 set top_channel [lindex $row_numbers end]
@@ -316,10 +327,10 @@ set top_channel [lindex $row_numbers end]
 set tracks(1) {VSS VBN X1A_TAIL X1B_TAIL X1C_TAIL X1D_TAIL O1N O1P INP INN VCM VT BP BN
     ISOLATEB ISOLATE VDD}
 set tracks(2) {VSS VBN O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N X2_TAIL X3_TAIL X4_TAIL X5_TAIL
-    ST DA DB VDDA NB REF KD KS K1 KO X AS1 AS2 VDD KEEPB KEEP CFP MAIN CFN MAINB}
+    ST DA DB VDDA NB REF KD KS K1 KO X RD RS R1 REFB AS1 AS2 VDD KEEPB KEEP CFP MAIN CFN MAINB}
 set tracks(3) {VSS VBN VDDA VDD SLEEPB SLEEPL NB ISOLATE ISOLATEDB ISOLATED MN MAIN MAINB KP KEEPB
-    KEEP X XB RP REF RM AS1 AS2}
-set tracks(4) {VSS VBN VDDA ST STA STB STC STD STE STF X DA XA
+    KEEP NBG X XB RP REF RM AS1 AS2}
+set tracks(4) {VSS VBN VDDA VDD MAIN MAINB ST STA STB STC STD STE STF X DA DAG XA
     O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N VCM BP BN AS1 AS2}
 
 # Spine verticals, left to right, ports first
@@ -626,16 +637,17 @@ foreach stub $res_terminals {
 }
 
 puts "la_core: placing the capacitors"
-# The Miller and delay capacitors stand in a column right of the rows, above the channels they
-# come down to. C_F is two columns of four 50 um units further right, CFP then CFN, above
-# channel 2, whose tracks reach no farther than the small column, so no m3 track runs under C_F.
+# The keeper's and the REF buffer's Miller capacitors and the delay capacitor stand right of the
+# rows, above the channels they come down to. C_F is two columns of four 50 um units further
+# right, CFP then CFN, above channel 2, whose tracks reach no farther than the small capacitors,
+# so no m3 track runs under C_F.
 set right 0
 foreach number $row_numbers {
     set right [expr {max($right, $row_end($number))}]
 }
 set right [expr {max($right, $res_end)}]
 set x [expr {$right + 4.0}]
-foreach {tag top bottom channel} {miller K1 KO 2 delay ISOLATEDB VSS 3} {
+foreach {tag top bottom channel} {miller K1 KO 2 miller R1 REFB 2 delay ISOLATEDB VSS 3} {
     lassign [mim_half $tag] half_w half_h
     set cx [grid [expr {$x + $half_w}]]
     set cy [grid [expr {$y_res + $half_h + 1.0}]]
