@@ -201,7 +201,9 @@ def characterise(run):
     figures["loop_hz"] = parameters["f_loop"]
 
     # rectifier laws at the stages' common mode
-    folder = run.write_deck("rectifier", "rectifier.sp", {"VCM": f"{vcm:.6f}"})
+    limit = float(np.mean([parameters[f"l{k}"] for k in range(1, 6)]))
+    folder = run.write_deck("rectifier", "rectifier.sp", {"VCM": f"{vcm:.6f}",
+                                                           "LIMIT": f"{limit:.6f}"})
     run.simulate("rectifier")
     v, low = model_fit.read_columns(os.path.join(folder, "rectifier_low.txt"), 3)
     _, high = model_fit.read_columns(os.path.join(folder, "rectifier_high.txt"), 3)
@@ -209,11 +211,11 @@ def characterise(run):
         floor, peak, knee, shape = model_fit.fit_rectifier(v, low[:, column])
         parameters.update({f"{prefix}_i0": floor, f"{prefix}_im": peak, f"{prefix}_vk": knee,
                            f"{prefix}_p": shape})
-    # matched law from the carrier-rate means, which fall under the DC law
+    # matched law from the carrier-rate means under stage-limited sines, which fall under the DC law
     carrier = model_fit.read_table(os.path.join(folder, "rectifier_carrier.txt"), 2)
     dc_law = (parameters["rect_im"], parameters["rect_vk"], parameters["rect_p"])
     peak, knee, shape = model_fit.fit_rectifier_carrier(carrier[:, 0], carrier[:, 1],
-                                                        parameters["rect_i0"], dc_law)
+                                                        parameters["rect_i0"], dc_law, limit)
     parameters.update({"rect_im": peak, "rect_vk": knee, "rect_p": shape})
     figures["rect_dc_max_na"] = 1e9*dc_law[0]
     parameters["rect_lambda"] = model_fit.output_conductance(v, low[:, 1], high[:, 1], 0.2, 0.9)

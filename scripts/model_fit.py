@@ -84,18 +84,23 @@ def fit_rectifier(v, current):
     return floor, float(height*peak), float(knee), float(shape)
 
 
-def carrier_mean(amplitude, floor, peak, knee, shape, points=256):
-    """Mean of the rectifier law over one period of a sine of this amplitude."""
+def carrier_mean(amplitude, floor, peak, knee, shape, limit=None, points=256):
+    """Mean of the rectifier law over one period of a sine, limited as a stage limits it."""
     phase = (np.arange(points) + 0.5)/points*2.0*np.pi
-    return float(np.mean(rectifier(amplitude*np.sin(phase), floor, peak, knee, shape)))
+    v = amplitude*np.sin(phase)
+    if limit is not None:
+        v = limit*np.tanh(v/limit)
+    return float(np.mean(rectifier(v, floor, peak, knee, shape)))
 
 
-def fit_rectifier_carrier(amplitudes, means, floor, start):
-    """Saturation, knee and knee shape of a rectifier from its mean outputs under sine inputs.
+def fit_rectifier_carrier(amplitudes, means, floor, start, limit=None):
+    """Saturation, knee and knee shape of a rectifier from its mean outputs under carrier inputs.
 
+    Each input is a sine of the given amplitude, through limit*tanh(v/limit) when a limit is given.
     The floor comes from the DC sweep and start is a (peak, knee, shape) guess, usually the DC law.
     A detector whose gate capacitance holds back each half wave at the crossings gives less than its
-    DC law at the carrier, and this law reproduces its carrier-rate means instead.
+    DC law at the carrier, the more so on a limited stage's steep edges, and this law reproduces
+    its carrier-rate means instead.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     means = np.asarray(means, dtype=float)
@@ -104,12 +109,13 @@ def fit_rectifier_carrier(amplitudes, means, floor, start):
                        f"{len(amplitudes)} and {len(means)}")
     if np.any(amplitudes <= 0.0) or not np.all(np.isfinite(means)) or np.any(means <= floor):
         raise FitError("rectifier carrier: amplitudes must be positive and means above the floor")
-    if not np.all(np.diff(means[np.argsort(amplitudes)]) > 0.0):
+    order = np.argsort(amplitudes)
+    if means[order][-1] <= means[order][0]:
         raise FitError("rectifier carrier: the mean output does not rise with the amplitude")
     scale = float(np.max(means))
 
     def law(a, peak, knee, shape):
-        return np.array([carrier_mean(x, floor/scale, peak, knee, shape) for x in a])
+        return np.array([carrier_mean(x, floor/scale, peak, knee, shape, limit) for x in a])
 
     peak0, knee0, shape0 = start
     try:

@@ -90,6 +90,20 @@ def test_rectifier_carrier_mean_of_a_known_law():
     assert model_fit.carrier_mean(1e-3, 0.0, 10e-9, 0.2, 1.0) == pytest.approx(small/2, rel=1e-3)
 
 
+def test_rectifier_carrier_with_a_stage_limit():
+    print("test: a limited input saturates at the law's value at the limit, and the fit sees it")
+    limit = 0.25
+    hard = model_fit.carrier_mean(100.0, 0.0, 10e-9, 0.07, 1.0, limit)
+    assert hard == pytest.approx(float(model_fit.rectifier(limit, 0.0, 10e-9, 0.07, 1.0)), rel=2e-3)
+    amplitudes = np.array([2, 5, 10, 20, 50, 100, 200, 400, 1000, 3000])*1e-3
+    truth = (0.3e-9, 11e-9, 0.069, 1.1)
+    means = [model_fit.carrier_mean(a, *truth, limit) for a in amplitudes]
+    peak, knee, _ = model_fit.fit_rectifier_carrier(amplitudes, means, 0.3e-9, (12e-9, 0.08, 1.0),
+                                                    limit)
+    assert peak == pytest.approx(11e-9, rel=1e-3)
+    assert knee == pytest.approx(0.069, rel=1e-2)
+
+
 def test_rectifier_carrier_order_and_bad_input():
     print("test: amplitudes in either order give one law; too few, or falling means, fail")
     amplitudes = np.array([400, 200, 100, 50, 20, 10, 5])*1e-3

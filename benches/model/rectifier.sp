@@ -22,69 +22,80 @@ VS0 s0 0 0.2
 VS1 s1 0 0.2
 VS5 s5 0 0.2
 
-* matched taps at the carrier, one a sine amplitude
-* Their gate capacitance holds back each half wave at the crossings, so their carrier-rate mean
-* falls under their DC law (about 5% at 100 mV at tt). The model takes the matched law from these.
-BC1 c1 0 V = 2m*sin(2*pi*1500*time)
+* matched taps at the carrier, one a sine amplitude limited as a stage limits it
+* Their gate capacitance holds back each half wave at the crossings, the more so on a limited
+* stage's steep edges, so their carrier-rate mean falls under their DC law. The model takes the
+* matched law from these means.
+BC1 c1 0 V = @LIMIT@*tanh(2m*sin(2*pi*1500*time)/@LIMIT@)
 ECP1 cp1 cm c1 0 0.5
 ECN1 cn1 cm c1 0 -0.5
 XC1 vdda 0 vbn cp1 cn1 sc1 rectifier
 VC1 sc1 0 0.2
-BC2 c2 0 V = 5m*sin(2*pi*1500*time)
+BC2 c2 0 V = @LIMIT@*tanh(5m*sin(2*pi*1500*time)/@LIMIT@)
 ECP2 cp2 cm c2 0 0.5
 ECN2 cn2 cm c2 0 -0.5
 XC2 vdda 0 vbn cp2 cn2 sc2 rectifier
 VC2 sc2 0 0.2
-BC3 c3 0 V = 10m*sin(2*pi*1500*time)
+BC3 c3 0 V = @LIMIT@*tanh(10m*sin(2*pi*1500*time)/@LIMIT@)
 ECP3 cp3 cm c3 0 0.5
 ECN3 cn3 cm c3 0 -0.5
 XC3 vdda 0 vbn cp3 cn3 sc3 rectifier
 VC3 sc3 0 0.2
-BC4 c4 0 V = 20m*sin(2*pi*1500*time)
+BC4 c4 0 V = @LIMIT@*tanh(20m*sin(2*pi*1500*time)/@LIMIT@)
 ECP4 cp4 cm c4 0 0.5
 ECN4 cn4 cm c4 0 -0.5
 XC4 vdda 0 vbn cp4 cn4 sc4 rectifier
 VC4 sc4 0 0.2
-BC5 c5 0 V = 35m*sin(2*pi*1500*time)
+BC5 c5 0 V = @LIMIT@*tanh(35m*sin(2*pi*1500*time)/@LIMIT@)
 ECP5 cp5 cm c5 0 0.5
 ECN5 cn5 cm c5 0 -0.5
 XC5 vdda 0 vbn cp5 cn5 sc5 rectifier
 VC5 sc5 0 0.2
-BC6 c6 0 V = 50m*sin(2*pi*1500*time)
+BC6 c6 0 V = @LIMIT@*tanh(50m*sin(2*pi*1500*time)/@LIMIT@)
 ECP6 cp6 cm c6 0 0.5
 ECN6 cn6 cm c6 0 -0.5
 XC6 vdda 0 vbn cp6 cn6 sc6 rectifier
 VC6 sc6 0 0.2
-BC7 c7 0 V = 75m*sin(2*pi*1500*time)
+BC7 c7 0 V = @LIMIT@*tanh(75m*sin(2*pi*1500*time)/@LIMIT@)
 ECP7 cp7 cm c7 0 0.5
 ECN7 cn7 cm c7 0 -0.5
 XC7 vdda 0 vbn cp7 cn7 sc7 rectifier
 VC7 sc7 0 0.2
-BC8 c8 0 V = 100m*sin(2*pi*1500*time)
+BC8 c8 0 V = @LIMIT@*tanh(100m*sin(2*pi*1500*time)/@LIMIT@)
 ECP8 cp8 cm c8 0 0.5
 ECN8 cn8 cm c8 0 -0.5
 XC8 vdda 0 vbn cp8 cn8 sc8 rectifier
 VC8 sc8 0 0.2
-BC9 c9 0 V = 150m*sin(2*pi*1500*time)
+BC9 c9 0 V = @LIMIT@*tanh(150m*sin(2*pi*1500*time)/@LIMIT@)
 ECP9 cp9 cm c9 0 0.5
 ECN9 cn9 cm c9 0 -0.5
 XC9 vdda 0 vbn cp9 cn9 sc9 rectifier
 VC9 sc9 0 0.2
-BC10 c10 0 V = 200m*sin(2*pi*1500*time)
+BC10 c10 0 V = @LIMIT@*tanh(200m*sin(2*pi*1500*time)/@LIMIT@)
 ECP10 cp10 cm c10 0 0.5
 ECN10 cn10 cm c10 0 -0.5
 XC10 vdda 0 vbn cp10 cn10 sc10 rectifier
 VC10 sc10 0 0.2
-BC11 c11 0 V = 300m*sin(2*pi*1500*time)
+BC11 c11 0 V = @LIMIT@*tanh(300m*sin(2*pi*1500*time)/@LIMIT@)
 ECP11 cp11 cm c11 0 0.5
 ECN11 cn11 cm c11 0 -0.5
 XC11 vdda 0 vbn cp11 cn11 sc11 rectifier
 VC11 sc11 0 0.2
-BC12 c12 0 V = 400m*sin(2*pi*1500*time)
+BC12 c12 0 V = @LIMIT@*tanh(400m*sin(2*pi*1500*time)/@LIMIT@)
 ECP12 cp12 cm c12 0 0.5
 ECN12 cn12 cm c12 0 -0.5
 XC12 vdda 0 vbn cp12 cn12 sc12 rectifier
 VC12 sc12 0 0.2
+BC13 c13 0 V = @LIMIT@*tanh(1*sin(2*pi*1500*time)/@LIMIT@)
+ECP13 cp13 cm c13 0 0.5
+ECN13 cn13 cm c13 0 -0.5
+XC13 vdda 0 vbn cp13 cn13 sc13 rectifier
+VC13 sc13 0 0.2
+BC14 c14 0 V = @LIMIT@*tanh(3*sin(2*pi*1500*time)/@LIMIT@)
+ECP14 cp14 cm c14 0 0.5
+ECN14 cn14 cm c14 0 -0.5
+XC14 vdda 0 vbn cp14 cn14 sc14 rectifier
+VC14 sc14 0 0.2
 
 .control
 set num_threads=1
@@ -123,5 +134,9 @@ meas tran mean11 avg i(vc11) from=1.3334m to=2.0001m
 echo 300e-3 $&mean11 >> rectifier_carrier.txt
 meas tran mean12 avg i(vc12) from=1.3334m to=2.0001m
 echo 400e-3 $&mean12 >> rectifier_carrier.txt
+meas tran mean13 avg i(vc13) from=1.3334m to=2.0001m
+echo 1 $&mean13 >> rectifier_carrier.txt
+meas tran mean14 avg i(vc14) from=1.3334m to=2.0001m
+echo 3 $&mean14 >> rectifier_carrier.txt
 .endc
 .end
