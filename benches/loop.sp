@@ -44,6 +44,27 @@ XL5 vdda 0 vbn o4p o4n ld1 rectifier
 XL6 vdda 0 vbn o5p o5n ld1 rectifier
 RLD ld1 0 1meg
 
+* keeper amplifier, its loop broken at INN, driving the keeper switch, a main switch and one plate
+* Its input is a copy of the loop's REF diodes, which sit where the plates do. The same cell
+* buffers REF onto the N plate's switch, with the same load.
+XKR1 krp krp vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKR2 krp vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKR3 kref krp vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKR4 kref kref krm 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKR5 krm krm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKEEP vdda 0 vbn kref kin kout keeper_amp
+XKS1 kout vdd kx 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKS2 kout 0 kx vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKM1 kx vdd kp 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKM2 kx 0 kp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKC1 kp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XKC2 kp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XKC3 kp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XKC4 kp 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+LKB kout kin 1e9
+CKB kin kt 1
+VKT kt 0 dc 0 ac 0
+
 * break: DC through the inductors, AC from the test source
 LBP o5p sp 1e9
 LBN o5n sn 1e9
@@ -74,5 +95,19 @@ meas ac phase_at_fu find phase_deg at=fu_hz
 let pm_deg = 180 + phase_at_fu
 meas ac gain_1k5_db find vdb(loopgain) at=1500
 print pm_deg fu_hz gain_1k5_db
+
+* keeper loop alone
+alter @vtp[acmag]=0
+alter @vtn[acmag]=0
+alter @vkt[acmag]=1
+ac dec 20 10 1g
+let kgain = -v(kout)/v(kin)
+let kmag = abs(kgain)
+let kphase_deg = 180/pi*cph(kgain)
+meas ac keeper_fu_hz when kmag=1 fall=1
+meas ac keeper_phase_at_fu find kphase_deg at=keeper_fu_hz
+let keeper_pm_deg = 180 + keeper_phase_at_fu
+meas ac keeper_dc_db find vdb(kgain) at=10
+print keeper_pm_deg keeper_fu_hz keeper_dc_db
 .endc
 .end

@@ -1,5 +1,31 @@
 * offset-cancellation loop
 
+* keeper amplifier: two-stage buffer for the offset store
+* The second stage's PMOS runs at the mirror's current density, so the first stage's output sits
+* at the diode's voltage and the buffer has no systematic offset. The PMOS are lvt: with
+* regular devices the mirror sat below the pair's source at ss_cold and the keeper failed.
+* A cell of its own so that a testbench can break the loop at INN.
+.subckt keeper_amp VDDA VSS VBN INP INN OUT
+
+* input pair, 20 um2 a device for about 1 mV (sigma) of offset
+XM1 D1 INN S VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 G2 INP S VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* mirror
+XM3 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 G2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail, half a VBN unit: about 0.25 uA
+XM5 S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage: eight times the diode, at eight times its current against two VBN units (1 uA)
+XM6 OUT G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM7 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Miller capacitor, about 0.8 pF
+XC1 G2 OUT sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+.ends keeper_amp
+
 * A slow transconductor integrates the O5 offset onto C_F's P plate; a degenerated auxiliary pair
 * turns the difference between the plates into a current in stage 2's loads. The N plate stays on
 * REF through a switch matched to the P plate's. While isolated and awake a keeper holds the
@@ -93,24 +119,10 @@ XM38 X MAINB CFP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 
 XM39 REFB MAIN CFN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM40 REFB MAINB CFN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* keeper: two-stage unity-gain buffer from the P plate, biased whenever the channel is awake
+* keeper, biased whenever the channel is awake
 * It must be settled before it takes X: started only with isolate, it dragged the plate 0.7 mV
 * in the hand-over, and cut as it let go, its output kicked the plate 0.5 mV.
-* The second stage's PMOS runs at the mirror's current density, so the first stage's output sits
-* at the diode's voltage and the buffer has no systematic offset to leave on X. The PMOS are lvt:
-* with regular devices the mirror sat below the pair's source at ss_cold and the keeper failed.
-* 20 um2 input pair for about 1 mV (sigma) of offset
-XM41 KD KO KS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM42 K1 CFP KS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM43 KD KD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM44 K1 KD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, half a VBN unit: about 0.25 uA
-XM45 KS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second stage: twice the diode against one VBN unit, about 0.5 uA
-XM46 KO K1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM47 KO VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitor, about 0.4 pF
-XC10 K1 KO sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XKEEP VDDA VSS VBN CFP KO KO keeper_amp
 * keeper switch, CMOS with its well on VDD; short, so its own charge is small
 XM48 KO KEEP X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM49 KO KEEPB X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -119,14 +131,7 @@ XM49 KO KEEPB X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * It drives the N plate's switch from as low an impedance as the keeper gives the P plate's at
 * both edges, so the two switches split their charge alike. On the bare REF diode, the closing
 * switch lifted REF 3 mV and left 0.05 mV more on the N plate than on the P plate at ss_cold.
-XM76 RD REFB RS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM77 R1 REF RS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM78 RD RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM79 R1 RD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM80 RS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM81 REFB R1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM82 REFB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC11 R1 REFB sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XREFBUF VDDA VSS VBN REF REFB REFB keeper_amp
 
 * C_F, 20 pF a plate in four 5 pF units
 XC1 CFP VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -113,11 +113,69 @@ window starts.
 Offset-loop strength
 ~~~~~~~~~~~~~~~~~~~~
 
-The offset loop's transconductor was at first ten times too strong, and the loop's
-high-pass corner sat far above 30 Hz. Each of its output copies is now three long
-W=0.42 PMOS devices in series, which brings the transconductance near 0.1 nS. With the long
-devices at L=18 (see below), the loop bench gives a unity-gain frequency of 48 Hz at
-typical and 57 to 59 Hz at the other corners, with 90 degrees of phase margin.
+The loop's high-pass corner is set by the integrator's transconductance, the ratio of its
+output copies to the sense pair's diodes times the pair's gm. The copies are two L=20
+devices in series (the models hold no longer bin), from W=40 L=2 diodes at 6 nA a side. The
+loop bench gives 41 Hz at typical, 28 Hz at ss_cold and 59 Hz at ff_hot, with 89 degrees of
+phase margin. With the copies 15 % narrower the corner came down, but the PMOS copies
+fell into another width bin and O5's offset moved to -8 to -12 mV, so the widths stay.
+
+Offset store across a frame
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop left its integrator output X floating while isolated. X fell with VDDA in
+sleep and shared its charge onto C_F at every reconnection, so C_F walked by several mV
+over twelve frames. The store is now built as follows, and each step below mends a failure
+that the store bench showed (``benches/store.sp``, one sleep, C_F's differential change
+read 1 us into the window).
+
+1. A keeper buffer holds X at the P plate while isolated, and the N plate sits on REF
+   through a matched switch. With the keeper biased only while it held X, it started
+   cold at the isolating edge, dragged the plate 0.7 mV in the overlap, and kicked it
+   0.5 mV as it let go (0.21 mV a frame at tt). The keeper is now biased whenever the
+   channel is awake, which costs about 0.75 uA.
+2. The keeper's first stage had a PMOS mirror at 0.68 V against an output at 1.13 V, a
+   systematic offset of 3.8 mV. It is now a two-stage buffer whose second stage runs at the
+   mirror's current density. At ss_cold its regular PMOS put the mirror below the pair's
+   source and the keeper failed (0.3 to 0.7 mV a frame). The PMOS are lvt.
+3. The integrator's diodes wake at nA. NB came from below and was still 9 mV low 16 us after
+   wake at ff_hot, so the copies pushed about 3 fC onto the plate early in each window
+   (0.17 mV in the first 40 us). The copies' gates are now cut from the diodes with the
+   plates and hold their level through the sleep. The same read is 0.01 to 0.06 mV.
+4. The N plate's switch saw the bare REF diode, whose impedance is far above the keeper's.
+   The closing switch lifted REF by 3 mV and left about 0.05 mV more on the N plate than on
+   the P plate at ss_cold. A buffer identical to the keeper now drives the N plate's
+   switch.
+5. A keeper of four times the input area, meant to halve its random offset, rang in the
+   hand-over and left up to 0.6 mV at ff_hot. The keeper kept its W=10 L=2 pair.
+
+The row cf_frame (at most 0.02 mV with three mismatch samples) is met at tt and ss_cold
+and still missed at ff_hot by up to 0.06 mV. There the two plates take charges that differ
+by about 30 % at both edges, because under mismatch the loop holds the plates up to 50 mV
+apart, and a transmission gate's net charge depends on its voltage. Dummy switches or
+smaller main switches are the next step. The store bench prints each plate's change,
+X against the P plate before reconnection, and cf_window_mv, the integrator's own output
+over the first 40 us of the window.
+
+Sense offset
+~~~~~~~~~~~~
+
+The first loop's copies were W=0.42 stacks from a W=5 L=1 diode, and its NMOS turn-round
+worked at pA from a pA node. O5 sat at +12 mV in the operating point, with 7.8 mV (sigma)
+under mismatch. Three changes were tried:
+
+1. Both output copies from nA diodes (DA for the PMOS copy, NB through a 1:1 PMOS copy of DB
+   for the NMOS copy), with W=32 L=4 diodes and five W=1 L=20 copies each: -66 mV, because
+   the PMOS and NMOS copy ratios differed by a factor of five.
+2. Copy widths chosen from a sweep of the two ratios over tt, ss and ff at 0, 27 and 70 C,
+   for the pair whose ratio drifts least (W=1.8 PMOS, W=3 NMOS units): O5 at +0.2 mV at tt,
+   +2.6 mV at ss_cold and -1.9 mV at ff_hot.
+3. The sense pair at W=8 L=8 and the diodes at W=40 L=2, which brings the random part to
+   about 1.3 mV (sigma).
+
+The loop bench then gives loop_offset (O5's offset over 31.6, five mismatch samples at tt)
+at most 0.093 mV against 0.1. The ratio of a PMOS and an NMOS stack drifts with
+temperature, so the offset is not zero at the other corners.
 
 Input-referred noise
 ~~~~~~~~~~~~~~~~~~~~
@@ -130,10 +188,12 @@ L=310. At typical the noise bench gives about 7.3 uVrms.
 Current ratios
 ~~~~~~~~~~~~~~
 
-The sky130 models are binned by width and by finger count, so a mirror ratio set by
+The sky130 models are binned by width, length and finger count, so a mirror ratio set by
 width in narrow or multi-finger devices does not come out as drawn. Ratios are set by
-length instead, with long devices stacked in series (the rectifier half tails and the
-loop's output copies are built this way). Keep to this when you resize a mirror.
+length, with long devices stacked in series, where both sides share a bin (the rectifier
+half tails). The offset loop's two output copies must match a PMOS ratio to an NMOS ratio,
+which no shared bin gives, so their widths come from a sweep of both ratios over corners
+(see Sense offset). Keep to this when you resize a mirror.
 
 Top-end rectifier
 ~~~~~~~~~~~~~~~~~

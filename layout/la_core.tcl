@@ -71,9 +71,9 @@ set mos_types {
     delayn  {n 0.42 16   1}
     kpair   {n 10   2    1}
     kmirror {p 2    4    1 lvt}
-    kdrive  {p 4    4    1 lvt}
+    kdrive  {p 8    4    2 lvt}
     ktail   {n 1    4    1}
-    ksink   {n 2    4    1}
+    ksink   {n 4    4    1}
     keyn    {n 0.42 0.15 1}
     keyp    {p 0.42 0.15 1}
     aux     {n 2    2    1}
@@ -109,7 +109,7 @@ foreach {tag spec} $res_types {
 # MIM units, W and L
 set mim_types {
     cf      {50 50}
-    miller  {14 14}
+    miller  {20 20}
     delay   {3  3}
 }
 # 50 um exceeds the generator's dialog limit of 30 um, so its check is skipped; the rule decks have no maximum
