@@ -120,14 +120,15 @@ stage-op: $(GDS)
 
 # Draw the datasheet's plots into doc/datasheet/ from a finished sign-off run
 # DATASHEET_RUN may list several folders: the first that holds a bench at a corner is used.
+# DATASHEET_NAME names the commit and the run in every caption (set below with the rows).
 DATASHEET_RUN ?= build/signoff/logamp
 
 datasheet-plots:
-	python3 scripts/datasheet_plots.py $(addprefix --run ,$(DATASHEET_RUN))
+	python3 scripts/datasheet_plots.py --name "$(DATASHEET_NAME)" $(addprefix --run ,$(DATASHEET_RUN))
 
 # Write the datasheet's row table from the runs of both configurations; name the run in DATASHEET_NAME
 DATASHEET_SIGNOFF ?= build/signoff
-DATASHEET_NAME ?= the sign-off run in $(DATASHEET_SIGNOFF)
+DATASHEET_NAME ?= the sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
 datasheet-rows:
 	python3 scripts/datasheet_rows.py doc/datasheet.md \

@@ -57,7 +57,10 @@ def shown(path):
 class Sources:
     """The run folders and the record of every file read."""
 
-    def __init__(self, runs):
+    def __init__(self, runs, name):
+        if not name.strip():
+            raise FitError("--name is empty: name the commit and the run that made the figures")
+        self.name = name.strip()
         self.runs = [Path(run) for run in runs]
         for run in self.runs:
             if not run.is_dir():
@@ -98,16 +101,10 @@ class Sources:
         return "transistors, schematic"
 
     def caption(self, paths):
-        """Line that names the run folders and the date of the files behind a plot."""
-        names = []
-        for path in paths:
-            runs = [run for run in self.runs if run in path.parents]
-            name = shown(runs[0]) if runs else shown(path)
-            if name not in names:
-                names.append(name)
+        """Line that names the run behind a plot and the date of its files."""
         latest = max(path.stat().st_mtime for path in paths)
         stamp = time.strftime("%Y-%m-%d %H:%M", time.localtime(latest))
-        return f"{SCRIPT} from {', '.join(names)} (files of {stamp})"
+        return f"{SCRIPT} from {self.name} (files of {stamp})"
 
 
 def start_figure(rows=1, **options):
@@ -501,7 +498,7 @@ def plot_layout(sources, picture, path):
     axes.imshow(image, interpolation="antialiased")
     axes.set_axis_off()
     axes.set_title("la_core layout, drawn transistors (Magic, layout/la_core.tcl)")
-    caption = f"{SCRIPT} from {shown(picture)}, made by make layout-png " \
+    caption = f"{SCRIPT}, the picture of {sources.name} made by make layout-png " \
         f"(file of {time.strftime('%Y-%m-%d %H:%M', time.localtime(picture.stat().st_mtime))})"
     save(figure_handle, path, caption, colours=64)
 
@@ -513,6 +510,9 @@ def main():
     parser.add_argument("--run", action="append", required=True, metavar="FOLDER",
                         help="signoff run or --out folder; give it again for more, the first "
                              "that holds a bench at a corner is used")
+    parser.add_argument("--name", required=True, metavar="TEXT",
+                        help="the commit and the run that made the figures, for the captions "
+                             "(for example 'the CI run of commit f2d1f06')")
     parser.add_argument("--records", default="doc/records", metavar="FOLDER",
                         help="model records (default doc/records)")
     parser.add_argument("--layout", default="doc/la_core_layout.png", metavar="PNG",
@@ -524,7 +524,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        sources = Sources(arguments.run)
+        sources = Sources(arguments.run, arguments.name)
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         chosen = arguments.only or PLOTS

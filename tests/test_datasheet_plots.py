@@ -21,7 +21,8 @@ EXTRACTED = "* The cells of the bench\n* la_core, extracted by Magic\n"
 
 
 def run(folder, *extra):
-    arguments = ["--run", folder / "run", "--records", folder / "records",
+    arguments = ["--run", folder / "run", "--name", "the test run of commit 0000000",
+                 "--records", folder / "records",
                  "--layout", folder / "layout.png", "--out", folder / "plots", *extra]
     result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
@@ -171,3 +172,20 @@ def test_missing_corner_fails(folder):
     result = run(folder, "--only", "transfer")
     assert result.returncode == 1
     assert "no run of bench conformance at ff_hot" in result.stderr
+
+
+def test_caption_names_the_run_not_the_folder(folder):
+    result = run(folder, "--only", "transfer")
+    assert result.returncode == 0, result.stderr
+    caption = Image.open(folder / "plots" / "transfer.png").info.get("Description", "")
+    assert "the test run of commit 0000000" in caption
+    assert str(folder) not in caption and "run/spec" not in caption
+
+
+def test_empty_name_fails(folder):
+    arguments = ["--run", folder / "run", "--name", " ", "--records", folder / "records",
+                 "--layout", folder / "layout.png", "--out", folder / "plots"]
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "--name is empty" in result.stdout + result.stderr
