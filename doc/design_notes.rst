@@ -396,8 +396,8 @@ Sequencer file in a run folder with capitals
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice lower-cases the text of a deck, the d_cosim ``sim_args`` path included. The model
-bench first gave d_cosim the absolute path of ``wake_sequencer.vvp``, which worked in
-``/work/main`` and failed in a clone under ``/tmp/tmp.W0S3NXtouy``: the sequencer never
+bench first gave d_cosim the absolute path of ``wake_sequencer.vvp``, which worked in the
+working tree and failed in a CI clone whose temporary folder name had capitals: the sequencer never
 ran, HOLD stayed low and the model row gave no value at any corner. Its two transistor
 references were then left running after the bench had exited, and the sign-off took
 2003 s. The bench now links the file into each deck folder as ``./wake_sequencer.vvp``, as
