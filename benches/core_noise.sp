@@ -28,6 +28,10 @@ XL6 vdda 0 vbn inp inn sum rectifier deg_l=2090 tail_l=2 out_l=13 pair_w=1 pair_
 XL7 vdda 0 vbn o5p o5n sum rectifier
 RSUM sum 0 1meg
 
+* start R_IN's ends near the stages' common mode
+* Without the guess a Newton step at ss_cold overflows the res_xhigh_po body and voids the run.
+.nodeset v(inp)=1.1 v(inn)=1.1 v(xdut.vcm)=1.1 v(xdut.bp)=1.1
+
 * R_IN's res_xhigh_po body is behavioural and makes no noise in ngspice. Its thermal noise is
 * added from a transfer function: a current across R_IN, against the sensor, both to O4. The
 * replica gives R_IN's value at this corner, and BKELVIN the temperature.
