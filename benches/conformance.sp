@@ -24,6 +24,10 @@ CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
 CLOAD out 0 1p
 
+* Without these guesses a Newton step overflows the res_xhigh_po body in some mismatch samples at
+* ss_cold and voids the run.
+.include envelope_start.inc
+
 .save v(out) v(xdut.env) v(amp)
 * keep steps at 2 us: at 5 us one step of the 100 mV tone once landed on a false solution of the
 * res_xhigh_po body, with R_IN at kilovolts
