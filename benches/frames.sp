@@ -25,6 +25,9 @@ BSRC src inn V = (time < {6/(2*carrier_hz)} ? {amplitude*pow(10, -step_db/20)} :
 + * sin(2*pi*{carrier_hz}*time)
 CSRC src inp 1n
 XDUT vdd 0 inp inn out sleep isolate hold logamp_channel
+
+* operating-point guesses for the envelope filter
+.include envelope_start.inc
 CLOAD out 0 1p
 
 * la_core runs as its extraction, a flat netlist, so its offset loop's nets are x6_cfp and x6_cfn
