@@ -30,7 +30,8 @@ RSUM sum 0 1meg
 
 * start R_IN's ends near the stages' common mode
 * Without the guess a Newton step at ss_cold overflows the res_xhigh_po body and voids the run.
-.nodeset v(inp)=1.1 v(inn)=1.1 v(xdut.vcm)=1.1 v(xdut.bp)=1.1
+.nodeset v(inp)=1.1 v(inn)=1.1 v(xdut.vcm)=1.1 v(xdut.bp)=1.1 v(xdut.bn)=1.1
++ v(xdut.x6_cfp)=1.15 v(xdut.x6_cfn)=1.15 v(sum)=0.1
 
 * R_IN's res_xhigh_po body is behavioural and makes no noise in ngspice. Its thermal noise is
 * added from a transfer function: a current across R_IN, against the sensor, both to O4. The
@@ -48,7 +49,9 @@ let r_in = 0.1/abs(i(vrrep))
 let t_k = v(kelvin)
 
 * simulated noise, O4 referred to the sensor
-noise v(o4p,o4n) vsrc lin 4000 10 10k
+* A log sweep: on a 4000-point linear one the integrated noise came out NaN at ff_hot although
+* no density point was, once the seventh rectifier loaded O5.
+noise v(o4p,o4n) vsrc dec 200 10 10k
 setplot noise2
 let vn_sim = inoise_total
 setplot

@@ -263,15 +263,120 @@ that made them.
    * - H9
      - Found by the 50-frame run rather than by the review. A window of one ripple period
        is half a carrier period, and a 1 ms frame is one and a half carrier periods, so
-       alternate windows see opposite half cycles. The rectified sum repeats every ripple
-       period only without offset: with the untrimmed residual at 1 mV, alternate held
-       samples differed by 19 mV at ff_hot, and the offset loop, which integrates O5 over
-       half a carrier period in each window, walked C_F by about 1.2 mV a frame.
+       alternate windows see opposite half cycles. Under mismatch the awake output itself
+       differs between the two half cycles at the window's ripple phase (by 0.15 dB at tt
+       and 1.2 to 1.8 dB at ff_hot at 1 mV), so alternate held samples differ too. The walk
+       of C_F that the same run showed, the same sign in both samples and faster each
+       frame, was not this half cycle but the charge shared from the floating integrator
+       output at every reconnection (F1).
      - Serious
-     - Open. The offset loop needs an error signal free of the half cycle, for example its
-       sense filtered over a whole carrier period on a held node, and the window's claim
-       of one ripple period holds only as far as the offsets are small. Both change the
-       plan and need a review of their own before they are built.
-     - ``make frames50`` (frames50.held_drift_mv, the change from frame 10 to frame 50),
-       recorded as a miss in the corner records page and listed in signoff/pending.
+     - The walk is mended by the offset store (F1). The half-cycle difference of the awake
+       output comes from offsets ahead of the detectors and is reduced by the matched
+       detectors of the taps on O1 to O5. An error signal free of the half cycle, for
+       example the sense filtered over a whole carrier period, was not built.
+     - Row frames_held judges both parities against the awake output. ``make frames50``
+       runs the same bench over fifty frames, recorded in the corner records page.
 
+Review of the landed channel
+----------------------------
+
+A review of the landed channel, made with runs of the hold bench past the reconnection and
+of twelve frames without input, gave three serious findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The integrator output X floats while isolated. It falls with VDDA in sleep, is back
+       only to about 0.8 V after the settle, and shares about 55 fF onto C_F at every
+       reconnection (0.72 mV at ff_hot), the same sign every frame. Over twelve frames at
+       tt with no input C_F walked from -2.96 to -8.41 mV.
+     - Serious
+     - The offset store in ``cells/offset_loop.spice``: a keeper holds X at the P plate
+       while isolated, the N plate sits on REF through a matched switch driven by a
+       buffer identical to the keeper, a self-timed make-before-break hand-over at both
+       edges, the output copies' gates held with the plates, NB clamped in sleep.
+     - Rows cf_frame and frames_held, the planted fault
+       ``tests/faults/keeper_switch_nmos_only.patch`` (caught by cf_frame), and the
+       50-frame record.
+   * - F2
+     - The cf_droop row reads C_F only inside the sleep, at 2.502 and 3.102 ms, and
+       passes at 0.018 mV while the same deck read 0.3 us after reconnection gives
+       0.72 mV.
+     - Serious
+     - A per-frame row over the whole isolated interval and the hand-over. cf_droop stays
+       as it is.
+     - Row cf_frame (the store bench reads C_F before isolate rises and 1 us after it
+       falls).
+   * - F3
+     - No row runs the duty-cycled loop with mismatch, so conformance under mismatch is
+       judged in a state that the channel leaves within tens of frames.
+     - Serious
+     - A frames bench: twelve duty-cycled frames at 1 mV from a settled start, the held
+       output of odd and even frames against the same channel awake.
+     - Row frames_held at ff_hot with two mismatch samples; ``make frames`` at tt and
+       ss_cold.
+
+Review of the third revision
+----------------------------
+
+The revised plan for the store, the low end, the drawn channel and the bank was reviewed
+with runs of variants of the built cells and a numerical model of the chain and filter.
+Its findings are numbered S1 to S5 in that review. They are not the S1 to S3 of the first
+cut's review above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Driving the N plate from a matched current output leaves the plates' common mode
+       undefined: both settled near 0.4 V instead of 1.1 to 1.2 V, and the auxiliary
+       half tails fell from 102 to 4 nA.
+     - Serious
+     - The N plate stays on REF through a switch matched to the P plate's.
+     - The loop bench prints the plates' common mode (op_cf_cm_v) and the auxiliary tail
+       current (op_aux_tail_na).
+   * - S2
+     - The loop's own sense offset sets the skew of the held half cycle: O5 sat at +10 to
+       +13 mV, 0.4 mV at O2, and mismatch added about 7 mV (sigma).
+     - Serious
+     - The output copies come from nA diodes with their widths chosen so that the PMOS and
+       NMOS ratios match at tt and drift least over corners, and the sense pair and its
+       diodes are large (design notes, Sense offset).
+     - Row loop_offset (five mismatch samples at tt); frames_held.
+   * - S3
+     - A high-impedance keeper, or a break-before-make hand-over, leaves the switch charge
+       on the plate (0.5 to 1.6 fC a frame).
+     - Serious
+     - A two-stage keeper with a low output impedance, always biased while awake, through
+       a CMOS switch, and a make-before-break hand-over of tens of ns at both edges.
+     - Row cf_frame; the store bench prints X against the P plate before reconnection and
+       both overlaps; row keeper_stability.
+   * - S4
+     - The first per-frame rows could not see a miss: a 0.005 mV row conflicts with what
+       leaks inside a sleep, a reading 5 us into the window includes the integrator's own
+       output, and C_F's change over the last frames is zero at equilibrium.
+     - Serious
+     - cf_frame at 0.02 mV with the sense inputs at their operating point, read 1 us into
+       the window, and the skew judged by the held output (frames_held).
+     - Rows cf_frame and frames_held; the store bench prints cf_window_mv, the
+       integrator's output over the first 40 us.
+   * - S5
+     - Frames at two corners with two inputs and two samples, an eight-channel trim at
+       three corners and a two-sequencer crosstalk deck do not fit CI or crash ngspice.
+     - Serious
+     - frames_held at ff_hot alone in CI, the other corners and fifty frames as make
+       targets. The bank is not built yet.
+     - CI time on a clean clone, recorded in the README.
