@@ -131,6 +131,60 @@ false operating points under mismatch (the design notes).
 Conformance under mismatch at the outer corners
 -----------------------------------------------
 
+With the seventh rectifier on O5 and the matched detectors (25 um2 a device on the taps
+on O1 to O5), ten samples at ss_cold were run with::
+
+    signoff sim signoff/logamp.toml conformance --corner ss_cold --samples 10 -j 3
+
+on 2026-12-23, on the rectifier, envelope and channel cells of commit 943d56e with la_core
+as drawn at commit 5cbaefc (before the offset store was rebuilt). The worst sample is
+0.58 dB, against 1.89 dB for the first cut, and the low edge is 0.18 or 0.32 mV in every
+sample. The same record at ff_hot, and both on the rebuilt offset store, have not been run
+again. CI runs five samples at each outer corner (conformance_mismatch_ss_cold and
+conformance_mismatch_ff_hot).
+
+.. list-table:: err_db (dB) and low_edge_mv (mV) at ss_cold, matched detectors
+   :header-rows: 1
+
+   * - Sample
+     - err_db
+     - low_edge
+   * - 1
+     - 0.16
+     - 0.32
+   * - 2
+     - 0.35
+     - 0.18
+   * - 3
+     - 0.32
+     - 0.18
+   * - 4
+     - 0.20
+     - 0.32
+   * - 5
+     - 0.48
+     - 0.32
+   * - 6
+     - 0.43
+     - 0.18
+   * - 7
+     - 0.50
+     - 0.32
+   * - 8
+     - 0.11
+     - 0.32
+   * - 9
+     - 0.15
+     - 0.18
+   * - 10
+     - 0.58
+     - 0.18
+
+The first cut's record follows, as it was run.
+
+First cut
+~~~~~~~~~
+
 The row conformance_mismatch runs its ten samples at tt. These ten samples at ss_cold and
 ff_hot were run once with::
 
@@ -214,50 +268,62 @@ transient then ran to the end, and ``scripts/logfit.py conformance`` on its tone
 0.62 dB, a figure from outside the sign-off. Because signoff cannot judge a voided run, the
 row reads "not measured" for this record.
 
+Twelve frames at tt and ss_cold
+-------------------------------
+
+The row frames_held runs at ff_hot in CI. The frames bench was run at tt and ss_cold
+without mismatch with ``signoff sim signoff/logamp.toml frames --corner tt,ss_cold`` (the
+command that ``make frames`` uses) on 2026-12-23 at commit ca7ce77.
+
+.. list-table:: twelve frames at 1 mV, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - err_db, odd / even (dB)
+     - C_F change, frame 1 to 12 (mV)
+     - largest step of one parity (mV)
+   * - tt
+     - 0.175 / 0.075
+     - -7.96
+     - 1.26
+   * - ss_cold
+     - 0.095 / 0.113
+     - -6.13
+     - 1.00
+
 Offset loop over 50 frames
 --------------------------
 
 Review finding M1 asks how the offset store behaves over many duty-cycled frames.
-``make frames50`` runs one channel at 1 mV at ff_hot through 50 frames after the handover
-window, with two mismatch samples (signoff draws no fewer than two), and lists the held
-OUT and the C_F difference late in every sleep in ``build/frames50``.
+``make frames50`` runs the frames bench (``benches/frames.sp``) through 50 frames at 1 mV
+at ff_hot with two mismatch samples, and lists the held OUT and the C_F difference late in
+every frame in each run folder's ``frames.txt``.
 
-The run was made by ``make frames50`` on 2026-12-23 at commit 32a7545. It misses.
+It was run on 2026-12-23 at commit ca7ce77, the rebuilt offset store. Sample 1 ran to
+the end, but signoff voided it for an error line ("out of range for ^") that an overflow
+of the res_xhigh_po body printed in the operating point, so its figures below are read
+from its run log. Sample 2 was stopped by signoff's 30-minute limit. The bench now includes
+the envelope's start guesses, and the record allows 60 minutes a sample. It has not been
+run again.
 
-.. list-table:: 50 frames at 1 mV, ff_hot
+.. list-table:: 50 frames at 1 mV, ff_hot, sample 1
    :header-rows: 1
 
    * - Figure
-     - Sample 1
-     - Sample 2
-   * - C_F difference at frame 1 (mV)
-     - +15.5
-     - -22.5
-   * - C_F difference at frame 50 (mV)
-     - -34.4
-     - -70.2
-   * - largest C_F step between frames (mV)
-     - 3.0
-     - 2.7
-   * - held OUT, frame 1 and frame 2 (V)
-     - 0.226, 0.207
-     - 0.340, 0.325
-   * - held OUT, frame 49 and frame 50 (V)
-     - 0.245, 0.197
-     - 0.350, 0.320
-   * - held_drift_mv, frame 10 to frame 50 (limit 7 mV)
-     - 8.14
-     - 5.34
-   * - held_alternation_mv, frame 49 to frame 50
-     - 48.2
-     - 29.9
+     - Value
+   * - C_F difference at frame 1 and frame 50 (mV)
+     - +8.3, -32.6
+   * - C_F step between frames of one parity, largest (mV)
+     - 1.67
+   * - held OUT, frames 1, 49 and 50 (V)
+     - 0.320, 0.318, 0.322
+   * - err_db, odd and even frames against the awake output (dB)
+     - -0.13, +0.17
 
-C_F walks by about 1.2 mV a frame in both samples and has not settled after 50 frames,
-and the held output alternates between odd and even frames, by 19 mV at first and 48 mV at
-the end in sample 1. A window holds one ripple period, half a carrier period, and a frame
-holds one and a half carrier periods, so alternate windows hold opposite half cycles. With
-the loop's untrimmed residual offset the two halves rectify differently at 1 mV, and the
-offset loop, which integrates O5 over the half cycle of each window, takes a kick each
-window that the next does not cancel. The project row frames50_drift of
-``benches/records.toml`` misses in sample 1. The finding is H9 of the design review, and
-the item stays open in signoff/pending.
+The held output stays within 0.2 dB of the awake output over the 50 frames, but C_F walks
+by about 0.8 mV a frame and has not settled. The store bench leaves under 0.05 mV a frame
+without input, so the walk comes from the sense integrating O5 over opposite half cycles
+in alternate windows (design review H9). The item stays open in signoff/pending.
+
+The first cut's run, at commit 32a7545, moved C_F by -48 and -50 mV over 50 frames and
+alternated the held output by up to 48 mV between odd and even frames.

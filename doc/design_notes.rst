@@ -90,12 +90,17 @@ Alternate half cycles in the window
 
 The window is one ripple period, which is half a carrier period, and a 1 ms frame is one
 and a half carrier periods, so alternate windows hold opposite half cycles of the carrier.
-Without offset the halves rectify alike. With the untrimmed residual at 1 mV the 50-frame
-run at ff_hot held samples that alternated by 19 mV between odd and even frames, and the
-offset loop, whose sense integrates O5 over half a carrier period in each window, walked
-C_F by about 1.2 mV a frame. channel_steps sees the same at ff_hot without mismatch, 7 mV
-between its two held samples at 1 mV. This is open (design review H9): a fix changes the
-plan and gets its own review first.
+Without offset the halves rectify alike. Under mismatch the awake output itself differs
+between the two half cycles at the window's ripple phase, by 0.15 dB at tt and 1.2 to
+1.8 dB at ff_hot at 1 mV in the frames bench, so the frames bench judges both parities
+against the mean of the two. The first 50-frame run also showed C_F walking about 1.2 mV
+a frame, which was first put down to this half cycle (design review H9). Most of it was the
+charge shared from the floating integrator output at reconnection (Offset store across a
+frame). With the offset store, twelve frames at 1 mV still move C_F by 6 to 10 mV, and a
+50-frame run at ff_hot by -41 mV in one mismatch sample, while the held output stays within
+0.2 dB of the awake output. The store bench without input leaves under 0.05 mV a frame, so
+the rest comes from the sense integrating O5 over opposite half cycles in alternate
+windows. C_F has not settled after 50 frames, and the item stays open.
 
 Handover after reset
 ~~~~~~~~~~~~~~~~~~~~
@@ -194,6 +199,29 @@ length, with long devices stacked in series, where both sides share a bin (the r
 half tails). The offset loop's two output copies must match a PMOS ratio to an NMOS ratio,
 which no shared bin gives, so their widths come from a sweep of both ratios over corners
 (see Sense offset). Keep to this when you resize a mirror.
+
+Detector matching
+~~~~~~~~~~~~~~~~~
+
+The taps on O1 to O5 were W=1 L=1 pairs with W=1 L=2 mirrors, 8.4 mV (sigma) referred to
+the pair's input. At W=L=5 for the pair and every mirror (25 um2 a device) a bench of 40 to
+60 mismatch samples at tt gives 1.9 to 2.1 mV, and 1 mV needs about 100 um2 a device. At
+100 um2 the gate capacitance held back each half wave at the carrier's crossings, each tap
+lost 5 to 18 % of its carrier-rate mean against its DC law, and the extra ripple put the
+wake row at 0.586 dB at ff_hot. The taps are therefore 25 um2, 1.9 mV rather than the plan's
+1 mV. Conformance under ten mismatch samples at ss_cold improved from 1.89 to 0.58 dB.
+
+Envelope start guesses
+~~~~~~~~~~~~~~~~~~~~~~
+
+The envelope's ``.ic`` and ``.nodeset`` lines moved from the product cell into
+``benches/envelope_start.inc``, which the single-channel benches include. Without them
+the supply bench at ss_cold, two of ten conformance samples at ss_cold and a 50-frame run at
+ff_hot were voided by "out of range for ^", a Newton step that overflows the res_xhigh_po
+body in the operating point. The core noise bench has guesses of its own for R_IN's ends,
+the plates and the rectifier sum. Its integrated noise also came out NaN at ff_hot on a
+4000-point linear sweep, with every density point finite, once the seventh rectifier
+loaded O5, and it now sweeps 200 points a decade.
 
 Top-end rectifier
 ~~~~~~~~~~~~~~~~~
@@ -402,6 +430,15 @@ ran, HOLD stayed low and the model row gave no value at any corner. Its two tran
 references were then left running after the bench had exited, and the sign-off took
 2003 s. The bench now links the file into each deck folder as ``./wake_sequencer.vvp``, as
 signoff does for its own decks, and stops any reference still running when it fails.
+
+Law of the matched taps in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model took each tap's law from a DC sweep of the rectifier. With the larger matched
+detectors that law overstated the taps at the carrier, and the model row read 2.78 dB at
+ff_hot with 100 um2 detectors and 0.86 dB at ss_cold with 25 um2. The model bench now fits
+the matched taps to their carrier-rate means under stage-limited sines, which brought
+ss_cold to 0.37 dB. The small tap at IN keeps a law of its own.
 
 Error at 1 mV at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -75,11 +75,11 @@ that made them.
      - Minor
      - C_F droop is budgeted at 0.15 mV per sleep (the architecture, section Budgets).
      - The hold bench prints cf_droop_mv, judged by the project row cf_droop with 3
-       mismatch samples at each corner. ``make frames50`` runs 50 duty-cycled frames at
-       1 mV at ff_hot with two mismatch samples (signoff draws no fewer), recorded in the
-       corner records page. Open: there C_F moved by -48 and -50 mV over the 50 frames,
-       about 1.2 mV a frame and still moving, and the held output alternated between odd
-       and even frames by 19 mV at first and 47 mV at the end (see H9).
+       mismatch samples at each corner, and the store bench gives cf_frame over the whole
+       frame (F2). ``make frames50`` runs 50 duty-cycled frames at 1 mV at ff_hot with two
+       mismatch samples, recorded in the corner records page. Open: with the rebuilt store
+       C_F still walks about 0.8 mV a frame there (the first cut: 1.2 mV), while the held
+       output stays within 0.2 dB of the awake output (see H9).
    * - M2
      - At ss_cold the resistors and MIM run 15 % and 11.5 % high. A wait of 5 nominal
        time constants is then only 3.9 real ones and leaves about 1 dB at 100 mV.

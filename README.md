@@ -15,8 +15,8 @@ has to settle again.
       └──►│stage 1 │───►│stage 2 │───►│stage 3 │───►│stage 4 │───►│stage 5 │
           └────────┘    └────────┘    └────────┘    └────────┘    └────────┘
  IN ─► rect 6 (degenerated top end)
- IN ─► rect 1    O1 ─► rect 2   O2 ─► rect 3   O3 ─► rect 4   O4 ─► rect 5
-            └──────────┴─────────────┴──────┬───────┴──────────────┘
+ IN ─► rect 1    O1 ─► rect 2   O2 ─► rect 3   O3 ─► rect 4   O4 ─► rect 5   O5 ─► rect 7
+            └──────────┴─────────────┴──────┬───────┴──────────────┴─────────────┘
  SUM ─[S]─ E1 (R_SUM, C_E1) ─▷─[S, R_E2]─ E2 ─▷─ ... ─▷─[S, R_E10]─ ENV ─▷─ DRIVE ─[S_TH]─ OUT (C_H ∥ 1 pF)
  bias_ref: PMOS headers, beta multiplier, start-up          wake_sequencer: enable ─► SLEEP, ISOLATE, HOLD
 ```
@@ -25,10 +25,20 @@ The datasheet, with every row at every corner, the pins, the frame timing and th
 [doc/datasheet.md](doc/datasheet.md).
 
 The envelope filter is ten held RC sections near 2.25 kHz at typical, each driven by a unity-gain follower, with
-every held node on 6.8 pF. Its poles come from `scripts/envelope_estimate.py`, which trades the held-sample gain at
-200 Hz against the ripple that the wake row sees at ff_hot. The limiting chain and its offset loop (`la_core`) are
-drawn in Magic by `layout/la_core.tcl`, with a common-centroid stage 1 quad and interdigitated loads, and every bench
-that includes the core simulates its extraction.
+every held node on 6.8 to 7.9 pF. Its poles come from `scripts/envelope_estimate.py`, which trades the held-sample gain
+at 200 Hz against the ripple that the wake row sees at ff_hot. Seven rectifiers sum into R_SUM (8.57 MΩ): one at the
+input of every stage, one on O5 for the low end, and a degenerated one at the input for the top end. The taps on O1 to
+O5 have matched 25 um² detectors.
+
+The offset loop keeps its state in C_F (20 pF a plate). While the store is isolated, a keeper buffer holds the
+integrator output at the P plate, the N plate sits on REF through a matched switch driven by an identical buffer, and
+the output copies' gates hold their level, so that reconnection shares no charge onto C_F. The hand-over between keeper
+and main switch is make-before-break at both edges, timed by a local delay of tens of ns.
+
+The limiting chain and its offset loop (`la_core`) are drawn in Magic by `layout/la_core.tcl`: stage 1 as one
+common-centroid row (ABBAABBA with dummies at both ends), stages 2 to 5 and the loop's pairs as side-by-side pairs,
+the loads interdigitated, and C_F beside the auxiliary pair. Every bench that includes the core simulates its
+extraction.
 
 ## Results
 

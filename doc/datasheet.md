@@ -7,8 +7,9 @@ typical. The channel is awake for about 353 us of every 1 ms frame and sleeps be
 envelope filter, its offset-loop store and its input gates keep their charge behind switches through sleep, so the
 channel wakes into the envelope that it left and its output is back within 0.5 dB 40 us after enable.
 
-The channel is five resistor-loaded limiting stages in weak inversion with an offset loop, six full-wave rectifiers
-(one at the input of every stage and a degenerated one at the input for the top of the range), a held envelope filter
+The channel is five resistor-loaded limiting stages in weak inversion with an offset loop, seven full-wave rectifiers
+(one at the input of every stage, one on the last stage's output for the low end, and a degenerated one at the input
+for the top of the range), an offset store that keeps its charge across every reconnection, a held envelope filter
 of ten buffered RC sections near 2.25 kHz, a track-and-hold on 2 pF, and a beta-multiplier reference behind PMOS
 headers. A synthesisable sequencer (`rtl/wake_sequencer.sv`) runs the frame from one enable input and a 1 MHz clock.
 The limiting chain and its offset loop (`la_core`) are drawn in Magic. The other blocks are schematics.
@@ -176,7 +177,7 @@ current at 1.8 V (about 1.7 uA), an estimate that the supply bench does not incl
 
 `model/logamp_channel.va` is a model of the whole channel for OpenVAF, with the ports of `logamp_channel`. It reads
 as the channel's equations: the five limiting stages as L tanh(A v / L), the offset loop as a held integrator on the
-fifth stage that subtracts at the second, the six rectifier taps as the law of their instantaneous input, R_SUM and
+fifth stage that subtracts at the second, the seven rectifier taps as the law of their instantaneous input, R_SUM and
 the nine buffered sections as held RC nodes, each follower as a fitted static law, and the track-and-hold with its
 pedestal and droop. It has no events: ISOLATE, HOLD and SLEEP act through smooth functions of their voltages, so the
 same sequencer drives it through d_cosim.
@@ -188,8 +189,8 @@ every parameter from block runs at the corner and writes them to `model_paramete
 
 | block run | parameters |
 |---|---|
-| la_core with the six rectifiers, 300 mV tone; `.op`; `.ac` | stage gain and limit (a1 to a5, l1 to l5), the input common mode, the loop's high-pass corner |
-| rectifier, DC sweep at two SUM levels | floor, saturation, knee and shape of the plain and the degenerated tap, and the output conductance |
+| la_core with the seven rectifiers, 300 mV tone; `.op`; `.ac` | stage gain and limit (a1 to a5, l1 to l5), the input common mode, the loop's high-pass corner |
+| rectifier, DC sweep at two SUM levels, and the matched tap under stage-limited sines at the carrier | floor, saturation, knee and shape of the small and the degenerated tap at IN and of the matched taps (fitted to their carrier-rate means), and the output conductance |
 | envelope filter, DC sweep and `.ac` | R_SUM, C_E1, the nine section poles, the follower law and its span |
 | track-and-hold, transient and `.ac` | C_H, the track resistance, the pedestal charge and the droop |
 
