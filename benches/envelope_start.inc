@@ -22,3 +22,9 @@
 + v(xdut.x10.g8)=0.06 v(xdut.x10.r8_1)=0.06 v(xdut.x10.r8_2)=0.06 v(xdut.x10.e8)=0.06
 + v(xdut.x10.g9)=0.06 v(xdut.x10.r9_1)=0.06 v(xdut.x10.r9_2)=0.06 v(xdut.x10.e9)=0.06
 + v(xdut.x10.g10)=0.06 v(xdut.x10.r10_1)=0.06 v(xdut.x10.r10_2)=0.06 v(xdut.x10.env)=0.06
+
+* start R_IN's ends and the offset store near the stages' common mode
+* Without the guess a Newton step can overflow R_IN's res_xhigh_po body under mismatch and void
+* the run, as it did in conformance at tt and ss_cold and in hold at ss_cold.
+.nodeset v(inp)=1.1 v(inn)=1.1 v(xdut.x3.vcm)=1.1 v(xdut.x3.bp)=1.1 v(xdut.x3.bn)=1.1
++ v(xdut.x3.x6_cfp)=1.15 v(xdut.x3.x6_cfn)=1.15

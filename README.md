@@ -42,73 +42,92 @@ extraction.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit f2d1f06 on 2026-12-23, which took 1061 s on
-8 cores. `signoff run signoff/la_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its
-layout fault) and `signoff run signoff/logamp.toml` in SIGNOFF OPEN, and CI makes them again on every run. Every row
-whose bench includes the limiting core runs on its Magic extraction (capacitance only), with the other blocks from
-their schematics with junction areas and estimated wire loads; signoff still prints "on the schematic" beside them.
-loop_stability breaks the offset loop inside its own copy of the schematic stages, and bias_startup and
-follower_stability simulate their blocks' schematics alone. Mismatch rows give the worst sample. The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low).
+The figures below were made by `.ci/run` on a clean clone of commit 27bc164 on 2026-12-23, which took 2308 s on
+8 cores, over the 25 minutes that CI must keep to (listed in `signoff/pending`). `signoff run signoff/la_core.toml`
+ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its layout fault). `signoff run signoff/logamp.toml`
+ended in SIGNOFF FAIL, because three mismatch runs (conformance at tt and ss_cold, hold at ss_cold) were voided by an
+overflow of the res_xhigh_po body in the operating point, am_gain_200hz listed its attempts in a form signoff does
+not read, and the keeper fault was not listed as pending. The commits after it add start guesses for R_IN's ends and
+the plates, give the attempts as files, and list the fault. The voided benches were rerun at their corners and
+samples after that change, and the whole CI was not run again. Every row whose bench includes the limiting core runs
+on its Magic extraction (capacitance only), with the other blocks from their schematics with junction areas and
+estimated wire loads; signoff still prints "on the schematic" beside them. loop_stability, loop_offset,
+keeper_stability and cf_frame run the stages and the loop as schematics, and bias_startup and follower_stability
+simulate their blocks' schematics alone. Mismatch rows give the worst sample. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conformance, 1 to 100 mV | at most 2 dB | 0.44 | 0.41 | 0.55 | met |
-| conformance_mismatch, 10 samples | at most 2 dB | 1.79 | | | met |
-| wake, 40 us after enable, worst of six wakes at 10 mV | at most 0.5 dB | 0.071 | 0.108 | 0.297 | met |
-| noise, 10 Hz to 10 kHz, input-referred, extracted core | at most 15 uVrms | 7.11 | 6.98 | 7.39 | met |
-| active_current | at most 30 uA | 12.5 | | | met |
-| sleep_current | at most 20 nA | 0.091 | | | met |
-| hold_drift, 600 us | at most 10 mV | | | 0.52 | met |
-| model, Verilog-A against transistors at 1, 10 and 100 mV | at most 0.5 dB | 0.325 | 0.178 | 0.490 | met |
-| main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.38 | | | met |
-| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.19 | 0.097 | 0.41 | met |
-| loop_stability, phase margin | at least 60 deg | 89.9 | 89.9 | 89.8 | met |
+| conformance, 1 to 100 mV | at most 2 dB | 0.23 | 0.45 | 0.16 | met |
+| conformance_mismatch, 10 samples | at most 2 dB | RERUN_CONF_TT | | | RERUN_CONF_TT_STATUS |
+| wake, 40 us after enable, worst of six wakes at 10 mV | at most 0.5 dB | 0.163 | 0.166 | 0.290 | met |
+| noise, 10 Hz to 10 kHz, input-referred, extracted core | at most 15 uVrms | 7.12 | 7.01 | 7.39 | met |
+| active_current | at most 30 uA | 15.3 | | | met |
+| sleep_current | at most 20 nA | 0.124 | | | met |
+| hold_drift, 600 us | at most 10 mV | | | 0.55 | met |
+| model, Verilog-A against transistors at 1, 10 and 100 mV | at most 0.5 dB | 0.353 | 0.383 | 0.298 | met |
+| main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.67 | | | met |
+| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.15 | 0.36 | 0.18 | met |
+| loop_stability, phase margin | at least 60 deg | 89.4 | 89.6 | 89.2 | met |
 | bias_startup | at most 20 us | 1.32 | 1.58 | 1.16 | met |
 | seq_bench, failures | 0 | 0 | | | met |
 | seq_reset, unknown outputs | 0 | 0 | | | met |
 | flow_route, violations | 0 | 0 | | | met |
 | flow_setup, worst slack | at least 0 ns | 9.51 | | | met |
 | flow_hold, worst slack | at least 0 ns | 0.164 | | | met |
-| low_edge (stretch) | at most 0.3 mV | 0.56 | 0.56 | 0.56 | missed, gates nothing |
+| low_edge (stretch) | at most 0.3 mV | 0.32 | 0.32 | 0.32 | missed, gates nothing |
 | fast_wake (stretch) | at most 15 us | 19.4 | 19.4 | 19.4 | missed, gates nothing |
-| am_gain_200hz (project) | at least 0.7 | 0.682 | | | pending: missed after three attempts |
-| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | 1.89 | | met |
-| conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 1.75 | met |
-| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.009 | 0.007 | 0.018 | met |
+| am_gain_200hz (project) | at least 0.7 | 0.683 | | | pending: out of reach after three attempts |
+| loop_offset (project), O5's offset over 31.6, 5 samples | at most 0.1 mV | 0.093 | | | met |
+| keeper_stability (project), phase margin | at least 60 deg | 68.5 | 71.9 | 69.6 | met |
+| cf_frame (project), C_F per frame, 3 samples | at most 0.02 mV | 0.012 | 0.020 | 0.046 | pending: missed at ff_hot |
+| frames_held (project), twelve frames at 1 mV, 2 samples | at most 0.5 dB | | | 0.24 | met |
+| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | RERUN_CONF_SS | | RERUN_CONF_SS_STATUS |
+| conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 0.31 | met |
+| cf_droop (project), 3 mismatch samples | at most 0.15 mV | RERUN_DROOP_TT | RERUN_DROOP_SS | RERUN_DROOP_FF | RERUN_DROOP_STATUS |
 | follower_stability (project), phase margin | at least 60 deg | 89.3 | 89.7 | 89.1 | met |
-| envelope_poles (project), slowest held section | at least 1500 Hz | 2253 | 1714 | 3048 | met |
-| wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.023 | 0.005 | 0.037 | met |
+| envelope_poles (project), slowest held section | at least 1500 Hz | 2255 | 1715 | 3049 | met |
+| wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.070 | -0.012 | 0.100 | met |
 | seq_reset_awake (project), failures | 0 | 0 | | | met |
-| core_noise (la_core.toml), extracted core alone | at most 15 uVrms | 7.10 | 6.98 | 7.39 | met |
+| core_noise (la_core.toml), extracted core alone | at most 15 uVrms | 7.16 | 7.04 | 7.45 | met |
 
 The wake row takes the worse of two measured carrier phases and the always-on twin's own ripple, which bounds every
-phase in between. At ff_hot the ripple (0.30 dB) sets it. The fast_wake stretch reads the time at which OUT starts to
+phase in between. At ff_hot the ripple (0.29 dB) sets it. The fast_wake stretch reads the time at which OUT starts to
 track, 19.4 us after enable, because the output is already within 0.5 dB then.
 
 The held samples follow 0.68 of a 200 Hz modulation (am_gain_200hz). Ten sections near 2.4 kHz met the project's
 0.7 in simulation, but res_xhigh_po's temperature coefficient, which ngspice drops, would then put the wake row over
-its limit at ff_hot, so the poles sit at 2.25 kHz and the row stays open with three recorded attempts (design notes,
-Held-sample gain against ripple). The plot below, made by `make main` on commit ff9edb2, shows OUT, the fitted
+its limit at ff_hot, so the poles sit at 2.25 kHz and the row stays open, out of reach after three recorded attempts
+(`doc/records/am_gain_200hz_attempt_*.txt`, and the design notes, Held-sample gain against ripple). The plot below, made by `make main` on commit ff9edb2, shows OUT, the fitted
 filter model and the input envelope.
 
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
 
-Records outside CI are in `doc/`: the crossed corners, ten mismatch samples at ss_cold and ff_hot and the 50-frame
-run in `corners.rst`, the carrier-phase sweep in `phase_sweep.rst` and carriers off the centre in `detuned.rst`. Every
-crossed corner meets its rows. The 50-frame run at 1 mV misses: alternate windows hold opposite carrier half cycles,
-so with the untrimmed offset the held output alternates between odd and even frames and C_F walks about 1.2 mV a frame
-(design review H9). A carrier of 1.45 or 1.55 kHz wakes 0.80 to 0.90 dB off, because the window is then not a whole
-ripple period.
+The offset store is judged three ways. The store bench (cf_frame) reads C_F's differential change across one sleep
+with its hand-over, which is 0.02 mV or less at tt and ss_cold and up to 0.046 mV at ff_hot, where the two plates'
+switches take charges that differ with the plates' voltages. The frames bench (frames_held) runs twelve duty-cycled
+frames at 1 mV beside the same channel awake, and the held output of odd and even frames stays within 0.24 dB. The
+50-frame record shows the held output within 0.2 dB of the awake output over 50 frames, but C_F still walks about
+0.8 mV a frame at 1 mV, from the sense integrating O5 over opposite carrier half cycles in alternate windows (design
+review H9), against 1.2 mV a frame and a held output alternating by up to 48 mV before the store was rebuilt.
+
+Records outside CI are in `doc/`: the crossed corners, the mismatch records, twelve frames at tt and ss_cold and the
+50-frame run in `corners.rst`, the carrier-phase sweep in `phase_sweep.rst` and carriers off the centre in
+`detuned.rst`. The crossed corners, the phase sweep and the detuned carriers were run on the design before the offset
+store was rebuilt and the seventh rectifier added, and have not been run again. A carrier of 1.45 or 1.55 kHz woke
+0.80 to 0.90 dB off there, because the window is then not a whole ripple period.
 
 The Verilog-A model (`model/logamp_channel.va`) takes its parameters from block runs that the model bench makes at
 each corner, and its records (the transfer curve from 0.1 to 300 mV, the held-sample gain from 50 to 400 Hz, the carrier
-phase and carriers from 1.3 to 1.7 kHz) are in `doc/model_*.rst`. Four planted faults are caught on every run: the
-grounded start-up kick and the doubled C_E2 in circuits, an open resistor in the layout, and a short settle count in
-the logic.
+phase and carriers from 1.3 to 1.7 kHz) are in `doc/model_*.rst`; those records were made on the six-rectifier model
+and have not been made again. Four planted faults are caught on every run: the grounded start-up kick and the doubled
+C_E2 in circuits, an open resistor in the layout, and a short settle count in the logic. A fifth, an NMOS-only keeper
+switch, is aimed at cf_frame, and stays listed until that row is met at every corner.
 
-`signoff/pending` lists every open item: am_gain_200hz and the 50-frame run. The design review, with the test that covers each finding, is in
-`doc/design_review.rst`, and the failures met during design are in `doc/design_notes.rst`.
+`signoff/pending` lists every open item: am_gain_200hz, cf_frame and cf_droop, the keeper fault, the 50-frame walk,
+the detector matching and the CI time, with a 'tool:' row for signoff's "on the schematic" label. The design review,
+with the test that covers each finding, is in `doc/design_review.rst`, and the failures met during design are in
+`doc/design_notes.rst`.
 
 ## Ports
 
@@ -175,7 +194,8 @@ Records too long for CI are make targets. Each writes its page in `doc/` or its 
 | `make phases` | channel_am and channel_steps at tt with the carrier phase at 0, 45, 90 and 135 degrees | `doc/phase_sweep.rst` |
 | `make detuned` | wake and channel_steps at tt with 1.45 and 1.55 kHz carriers | `doc/detuned.rst` |
 | `make crossings` | each block's shortest bench at the crossed corners of supply, temperature and passives | `build/crossings`, recorded in `doc/corners.rst` |
-| `make frames50` | 50 duty-cycled frames at 1 mV at ff_hot with mismatch (review finding M1) | `build/frames50`, recorded in `doc/corners.rst` |
+| `make frames` | the frames bench, twelve duty-cycled frames at 1 mV, at tt and ss_cold, and at ff_hot with two mismatch samples | `build/frames`, recorded in `doc/corners.rst` |
+| `make frames50` | the frames bench over 50 frames at ff_hot with two mismatch samples (review finding M1) | `build/frames50`, recorded in `doc/corners.rst` |
 | `make stage-op` | every stage's common mode and tail V_DS at the three corners | `doc/stage_op.rst` |
 | `make layout`, `make layout-png` | the drawn core, and its picture | `build/layout`, `doc/la_core_layout.png` |
 | `make model-params` | the model bench at the three corners, which fits the model's parameters | `build/records_model/params` |
