@@ -162,6 +162,26 @@ smaller main switches are the next step. The store bench prints each plate's cha
 X against the P plate before reconnection, and cf_window_mv, the integrator's own output
 over the first 40 us of the window.
 
+C_F inside the sleep
+~~~~~~~~~~~~~~~~~~~~
+
+The hold bench's cf_droop reads C_F twice inside the sleep. With the rebuilt store it
+reads 0.09 to 0.91 mV against 0.15 mV, where the first store read 0.007 to 0.018 mV. The
+keeper's input gate sits on the P plate and nothing like it on the N plate, so as VDDA
+collapses the P plate is pulled by up to 2 mV. The charge comes back at wake: the store
+bench reads the plates before isolate and 1 us into the window, and finds 0.02 mV or less
+at tt and ss_cold. A keeper twin on the N plate, whose output drives nothing, would make
+the pull common to both plates. It is not built yet, and cf_droop is listed as missed.
+
+CI time
+~~~~~~~
+
+``.ci/run`` took 2308 s on a clean clone of 27bc164, against 1061 s before the store was
+rebuilt. The la_core extraction grew from about 70 to 129 devices, its two keeper
+amplifiers run at MHz bandwidths whenever the channel is awake, and every channel transient
+pays for them. The frames bench adds two twelve-frame runs at ff_hot (about 12
+core-minutes each). CI is over its 25 minutes, and the item is listed.
+
 Sense offset
 ~~~~~~~~~~~~
 
