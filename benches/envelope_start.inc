@@ -27,4 +27,4 @@
 * Without the guess a Newton step can overflow R_IN's res_xhigh_po body under mismatch and void
 * the run, as it did in conformance at tt and ss_cold and in hold at ss_cold.
 .nodeset v(inp)=1.1 v(inn)=1.1 v(xdut.x3.vcm)=1.1 v(xdut.x3.bp)=1.1 v(xdut.x3.bn)=1.1
-+ v(xdut.x3.x6_cfp)=1.15 v(xdut.x3.x6_cfn)=1.15
++ v(xdut.x3.x6_cfp)=1.15 v(xdut.x3.x6_cfn)=1.15 v(xdut.x3.x6_as1)=0.65 v(xdut.x3.x6_as2)=0.65
