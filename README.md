@@ -2,7 +2,7 @@
 
 surewake-logamp is a power-gated, five-stage subthreshold logarithmic amplifier channel on SKY130, a hard macro for the
 sound processor of a fully implantable cochlear implant. It converts the envelope of a 1.5 kHz carrier from 1 to
-100 mV peak into a held output voltage that follows the log of the input, about 13 mV/dB at typical. A sequencer powers
+100 mV peak into a held output voltage that follows the log of the input, about 10.7 mV/dB at typical. A sequencer powers
 the channel up in every 1 ms frame and connects its held nodes for exactly one period of the rectified carrier
 (333 us). In the rest of the frame the channel sleeps at well under a nanoamp, and its envelope filter, offset-loop
 filter and input gates keep their charge behind switches, so the channel wakes into the envelope it left and no loop
@@ -49,7 +49,7 @@ ended in SIGNOFF FAIL, because three mismatch runs (conformance at tt and ss_col
 overflow of the res_xhigh_po body in the operating point, am_gain_200hz listed its attempts in a form signoff does
 not read, and the keeper fault was not listed as pending. The commits after it add start guesses for R_IN's ends and
 the plates, give the attempts as files, and list the fault. The voided benches were rerun at their corners and
-samples after that change, and the whole CI was not run again. Every row whose bench includes the limiting core runs
+samples after that change (marked rerun in the table), and the whole CI was not run again. Every row whose bench includes the limiting core runs
 on its Magic extraction (capacitance only), with the other blocks from their schematics with junction areas and
 estimated wire loads; signoff still prints "on the schematic" beside them. loop_stability, loop_offset,
 keeper_stability and cf_frame run the stages and the loop as schematics, and bias_startup and follower_stability
@@ -59,7 +59,7 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, l
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | conformance, 1 to 100 mV | at most 2 dB | 0.23 | 0.45 | 0.16 | met |
-| conformance_mismatch, 10 samples | at most 2 dB | RERUN_CONF_TT | | | RERUN_CONF_TT_STATUS |
+| conformance_mismatch, 10 samples | at most 2 dB | 0.68 | | | met (rerun) |
 | wake, 40 us after enable, worst of six wakes at 10 mV | at most 0.5 dB | 0.163 | 0.166 | 0.290 | met |
 | noise, 10 Hz to 10 kHz, input-referred, extracted core | at most 15 uVrms | 7.12 | 7.01 | 7.39 | met |
 | active_current | at most 30 uA | 15.3 | | | met |
@@ -84,7 +84,7 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, l
 | frames_held (project), twelve frames at 1 mV, 2 samples | at most 0.5 dB | | | 0.24 | met |
 | conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | RERUN_CONF_SS | | RERUN_CONF_SS_STATUS |
 | conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 0.31 | met |
-| cf_droop (project), 3 mismatch samples | at most 0.15 mV | RERUN_DROOP_TT | RERUN_DROOP_SS | RERUN_DROOP_FF | RERUN_DROOP_STATUS |
+| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.245 | 0.908 | 0.350 | pending: missed |
 | follower_stability (project), phase margin | at least 60 deg | 89.3 | 89.7 | 89.1 | met |
 | envelope_poles (project), slowest held section | at least 1500 Hz | 2255 | 1715 | 3049 | met |
 | wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.070 | -0.012 | 0.100 | met |
@@ -138,7 +138,7 @@ The top cell is `logamp_channel` in `cells/logamp_channel.spice`.
 | VDD | supply | 1.62 to 1.98 V; feeds the headers, the control buffers and every hold-switch well |
 | VSS | ground | |
 | INP, INN | input | the sensor, a floating two-terminal source (1 nF piezoelectric cantilever) |
-| OUT | output | held envelope, about 0.20 V at 1 mV to 0.70 V at 100 mV at typical, for a 1 pF load |
+| OUT | output | held envelope, about 0.26 V at 1 mV to 0.69 V at 100 mV at typical, for a 1 pF load |
 | SLEEP | input | high: headers off, VBN clamped low |
 | ISOLATE | input | high: envelope filter, C_F and input gates cut from their drivers |
 | HOLD | input | high: OUT holds |

@@ -2,7 +2,7 @@
 
 surewake-logamp is one channel of a power-gated logarithmic amplifier for the sound processor of a fully implantable
 cochlear implant, built on SKY130. It takes the 1.5 kHz carrier from a piezoelectric sensor (1 nF source impedance)
-and holds, on OUT, a voltage that follows the log of the carrier's envelope from 1 to 100 mV peak, about 12.5 mV/dB at
+and holds, on OUT, a voltage that follows the log of the carrier's envelope from 1 to 100 mV peak, about 10.7 mV/dB at
 typical. The channel is awake for about 353 us of every 1 ms frame and sleeps below a nanoamp for the rest. Its
 envelope filter, its offset-loop store and its input gates keep their charge behind switches through sleep, so the
 channel wakes into the envelope that it left and its output is back within 0.5 dB 40 us after enable.
@@ -21,7 +21,7 @@ The limiting chain and its offset loop (`la_core`) are drawn in Magic. The other
 | VDD | supply | 1.62 to 1.98 V, always on; feeds the headers, the control buffers and every hold-switch well |
 | VSS | ground | |
 | INP, INN | input | the sensor, a floating two-terminal source behind 1 nF; biased to about 1.2 V through 10 MΩ each while connected |
-| OUT | output | held envelope, 0.20 V at 1 mV to 0.70 V at 100 mV at typical, into a 1 pF stimulator input |
+| OUT | output | held envelope, 0.26 V at 1 mV to 0.69 V at 100 mV at typical, into a 1 pF stimulator input |
 | SLEEP | input, from the sequencer | high: headers off, VBN clamped low |
 | ISOLATE | input, from the sequencer | high: envelope filter, offset store and input gates cut from their drivers |
 | HOLD | input, from the sequencer | high: OUT holds |
@@ -227,8 +227,12 @@ These are make targets. Their pages are in `doc/`, with the run that made them.
 
 | item | figure | reason |
 |---|---|---|
-| am_gain_200hz (project row, at least 0.7) | 0.682 at tt | Ten sections near 2.25 kHz pass 0.682 of a 200 Hz modulation. Poles near 2.4 kHz met 0.7 in simulation, but res_xhigh_po's temperature coefficient, which ngspice drops, would then put the wake row over its limit at ff_hot. Three attempts are recorded (design notes, Held-sample gain against ripple). The next design is an exact-window integration into one held node, to be reviewed before it is built. |
-| 50 frames at 1 mV at ff_hot with mismatch | C_F walks about 1.2 mV a frame | Each window holds one carrier half cycle, and the offset loop integrates that half cycle (design review H9), so the held output alternates between odd and even frames. The fix changes the plan and needs its own review. |
-| low_edge (stretch, at most 0.3 mV) | 0.56 mV | The chain's gain ends there; a stretch row gates nothing. |
+| am_gain_200hz (project row, at least 0.7) | 0.683 at tt | Ten sections near 2.25 kHz pass 0.682 of a 200 Hz modulation. Poles near 2.4 kHz met 0.7 in simulation, but res_xhigh_po's temperature coefficient, which ngspice drops, would then put the wake row over its limit at ff_hot. Three attempts are recorded (design notes, Held-sample gain against ripple). The next design is an exact-window integration into one held node, to be reviewed before it is built. |
+| cf_frame (project row, at most 0.02 mV) | 0.046 mV at ff_hot | Met at tt and ss_cold. At ff_hot the two plates' switches take charges that differ by about 30 %, because the loop holds the plates tens of mV apart under mismatch. Five attempts are recorded (design notes, Offset store across a frame). |
+| cf_droop (project row, at most 0.15 mV) | up to 0.91 mV at ss_cold | Read inside the sleep, where the keeper's input gate pulls the P plate as VDDA collapses. The charge returns at wake (cf_frame). A keeper twin on the N plate is the next step. |
+| 50 frames at 1 mV at ff_hot with mismatch | C_F walks about 0.8 mV a frame | The held output stays within 0.2 dB of the awake output. The sense integrates O5 over opposite carrier half cycles in alternate windows (design review H9). The fix changes the plan and needs its own review. |
+| detector matching | 1.9 to 2.1 mV (sigma) on the taps on O1 to O5 | 25 um2 a device; 100 um2 reaches 1 mV but its gate capacitance put the wake row over its limit at ff_hot. |
+| CI time | 2308 s on 8 cores | Over the 25 minutes, since the rebuilt la_core extraction slows every channel transient. |
+| low_edge (stretch, at most 0.3 mV) | 0.32 mV | The lowest tone within 2 dB on the quarter-decade grid; the 0.18 mV tone is about 2.5 dB off at ss_cold. A stretch row gates nothing. |
 | fast_wake (stretch, at most 15 us) | 19.4 us | OUT starts to track 19.4 us after enable (synchroniser, N_SETTLE and the buffer), already within 0.5 dB; a stretch row gates nothing. |
 | carriers off 1.5 kHz | wake 0.80 to 0.90 dB at 1.45 and 1.55 kHz | The window is then not a whole ripple period; set N_WINDOW for the band. |
