@@ -82,7 +82,7 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, l
 | keeper_stability (project), phase margin | at least 60 deg | 68.5 | 71.9 | 69.6 | met |
 | cf_frame (project), C_F per frame, 3 samples | at most 0.02 mV | 0.012 | 0.020 | 0.046 | pending: missed at ff_hot |
 | frames_held (project), twelve frames at 1 mV, 2 samples | at most 0.5 dB | | | 0.24 | met |
-| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | RERUN_CONF_SS | | RERUN_CONF_SS_STATUS |
+| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | 0.69 | | met (rerun) |
 | conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 0.31 | met |
 | cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.245 | 0.908 | 0.350 | pending: missed |
 | follower_stability (project), phase margin | at least 60 deg | 89.3 | 89.7 | 89.1 | met |
