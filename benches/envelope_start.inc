@@ -1,4 +1,4 @@
-* envelope start: operating-point guesses for the envelope filter of XDUT
+* channel start: operating-point guesses for XDUT, its envelope filter, R_IN and offset store
 
 * hold E1, R_SUM and the dummy near their idle levels for the transient's operating point
 * The res_xhigh_po body is behavioural. A Newton step far off its operating point overflows it, and
