@@ -30,23 +30,23 @@ CLOAD out 0 1p
 set num_threads=1
 run
 
-* sample OUT as sleep starts and 600 us later
+* sample OUT and C_F as sleep starts and 600 us later
 meas tran out_start find v(out) at=2.502m
 meas tran out_end find v(out) at=3.102m
 meas tran out_held find v(out) at=2.50001m
 meas tran out_release find v(out) at=3.1679m
+meas tran cfp_start find v(xdut.x3.x6_cfp) at=2.502m
+meas tran cfp_end find v(xdut.x3.x6_cfp) at=3.102m
+meas tran cfn_start find v(xdut.x3.x6_cfn) at=2.502m
+meas tran cfn_end find v(xdut.x3.x6_cfn) at=3.102m
+
+* read C_F also connected, before isolate rises and 3 us after the window reconnects it
+meas tran cfp_before find v(xdut.x3.x6_cfp) at=2.5005m
+meas tran cfn_before find v(xdut.x3.x6_cfn) at=2.5005m
+meas tran cfp_after find v(xdut.x3.x6_cfp) at=3.171m
+meas tran cfn_after find v(xdut.x3.x6_cfn) at=3.171m
 meas tran vdda_end find v(xdut.vdda) at=3.102m
 meas tran vbn_end find v(xdut.vbn) at=3.102m
-
-* read C_F connected on both sides, before isolate rises and 3 us after the window reconnects it
-* Inside the sleep the keeper's input gate and both plates' switches move the plates by a few tenths
-* of a mV as VDDA falls, and that charge comes back with VDDA. The excursion is printed apart.
-meas tran cfp_start find v(xdut.x3.x6_cfp) at=2.5005m
-meas tran cfp_end find v(xdut.x3.x6_cfp) at=3.171m
-meas tran cfn_start find v(xdut.x3.x6_cfn) at=2.5005m
-meas tran cfn_end find v(xdut.x3.x6_cfn) at=3.171m
-meas tran cfp_asleep find v(xdut.x3.x6_cfp) at=3.102m
-meas tran cfn_asleep find v(xdut.x3.x6_cfn) at=3.102m
 
 * report drift and droop in mV, OUT over 600 us asleep and over the whole 668 us hold
 let drift_mv = 1000*abs(out_end - out_start)
@@ -54,8 +54,8 @@ let drift_hold_mv = 1000*abs(out_release - out_held)
 let cf_diff_mv = 1000*(cfp_start - cfn_start)
 let cf_droop_mv = 1000*abs((cfp_end - cfn_end) - (cfp_start - cfn_start))
 let cf_common_droop_mv = 500*((cfp_start + cfn_start) - (cfp_end + cfn_end))
-let cf_asleep_mv = 1000*abs((cfp_asleep - cfn_asleep) - (cfp_start - cfn_start))
-print drift_mv drift_hold_mv cf_diff_mv cf_droop_mv cf_common_droop_mv cf_asleep_mv vdda_end
+let cf_reconnected_mv = 1000*abs((cfp_after - cfn_after) - (cfp_before - cfn_before))
+print drift_mv drift_hold_mv cf_diff_mv cf_droop_mv cf_common_droop_mv cf_reconnected_mv vdda_end
 
 * droop of every held envelope node across the sleep, and the largest
 * Each node is read isolated and awake on both sides, 0.5 us after isolate rises and 1 us before the

@@ -165,26 +165,28 @@ over the first 40 us of the window.
 C_F inside the sleep
 ~~~~~~~~~~~~~~~~~~~~
 
-The hold bench first read cf_droop twice inside the sleep, and after the store was rebuilt
-it gave 0.09 to 0.91 mV against 0.15 mV. Two effects make up that reading, and both come
-back with VDDA. At ss_cold the keeper's input gate follows the keeper's tail as VDDA
-decays and pulls the P plate 0.5 mV down over the sleep. At ff_hot a 0.2 mV step appears
-at the sleep edge, because the keeper pair's drain falls by 0.8 V and the tail rises.
+The hold bench's cf_droop reads C_F twice inside the sleep. With the rebuilt store it
+reads 0.09 to 0.91 mV against 0.15 mV, where the first store read 0.007 to 0.018 mV. Two
+effects make up the reading, and both come back with VDDA. At ss_cold the keeper's input
+gate follows the keeper's tail as VDDA decays and pulls the P plate 0.5 mV down over the
+sleep. At ff_hot a 0.2 mV step appears at the sleep edge, because the keeper pair's drain
+falls by 0.8 V and its tail rises.
 
-A twin of the keeper's input device (W=10 L=2, gate on the N plate, drain and source on the
-keeper's tail) was tried on the schematic at ss_cold, tt and ff_hot with three mismatch
-samples each. It cut the reading inside the sleep at ss_cold from 0.80 to 0.17 mV, but left
-0.25 mV at tt and 0.35 mV at ff_hot, because the real device's drain swings with VDDA and
-the twin's does not. It was not kept.
+1. A twin of the keeper's input device (W=10 L=2, gate on the N plate, drain and source on
+   the REF buffer's tail) was tried on the schematic at ss_cold: 0.49 mV instead of 0.80 mV,
+   since the REF buffer's tail does not fall as the keeper's does.
+2. The same twin with its drain and source on the keeper's own tail gave 0.15 to 0.17 mV at
+   ss_cold, but 0.24 mV at tt and 0.35 mV at ff_hot (three mismatch samples a corner,
+   schematic), because the real device's drain swings with VDDA and the twin's does not. It
+   was not kept.
 
-A held node is read connected on both sides, so the row now reads the plates before isolate
-rises and 3 us after the window reconnects them, and prints the reading inside the sleep
-apart (cf_asleep_mv). With three mismatch samples a corner on la_core's extraction it
-gives 0.28 to 0.34 mV at tt, 0.19 to 0.26 mV at ss_cold and 0.20 to 0.36 mV at ff_hot.
-The nominal run at ff_hot shows where it is taken: the P plate moved -0.25 mV at the
-isolating edge and -0.24 mV at reconnection, and the N plate -0.04 and -0.16 mV, while the
-plates moved together through the sleep. What sets the difference at the two edges is not
-found yet, and the row is listed as missed.
+The bench also prints the plates read connected, before isolate rises and 3 us after
+reconnection (cf_reconnected_mv), which the row does not judge. On la_core's extraction with
+three mismatch samples a corner it gave 0.28 to 0.34 mV at tt, 0.19 to 0.26 mV at ss_cold
+and 0.20 to 0.36 mV at ff_hot. In the nominal run at ff_hot the P plate moved -0.25 mV at
+the isolating edge and -0.24 mV at reconnection, and the N plate -0.04 and -0.16 mV, while
+the plates moved together through the sleep. What sets the difference at the two edges is
+not found yet, and cf_droop is listed as missed.
 
 CI time
 ~~~~~~~

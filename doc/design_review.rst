@@ -310,11 +310,10 @@ of twelve frames without input, gave three serious findings.
        passes at 0.018 mV while the same deck read 0.3 us after reconnection gives
        0.72 mV.
      - Serious
-     - A per-frame row over the whole isolated interval and the hand-over. cf_droop now
-       reads C_F before isolate rises and 3 us after reconnection, and prints the reading
-       inside the sleep apart.
-     - Rows cf_frame (the store bench reads C_F before isolate rises and 1 us after it
-       falls) and cf_droop.
+     - A per-frame row over the whole isolated interval and the hand-over. cf_droop stays
+       as it is.
+     - Row cf_frame (the store bench reads C_F before isolate rises and 1 us after it
+       falls).
    * - F3
      - No row runs the duty-cycled loop with mismatch, so conformance under mismatch is
        judged in a state that the channel leaves within tens of frames.

@@ -229,7 +229,7 @@ These are make targets. Their pages are in `doc/`, with the run that made them.
 |---|---|---|
 | am_gain_200hz (project row, at least 0.7) | 0.683 at tt | Ten sections near 2.25 kHz pass 0.682 of a 200 Hz modulation. Poles near 2.4 kHz met 0.7 in simulation, but res_xhigh_po's temperature coefficient, which ngspice drops, would then put the wake row over its limit at ff_hot. Three attempts are recorded (design notes, Held-sample gain against ripple). The next design is an exact-window integration into one held node, to be reviewed before it is built. |
 | cf_frame (project row, at most 0.02 mV) | 0.046 mV at ff_hot | Met at tt and ss_cold. At ff_hot the two plates' switches take charges that differ by about 30 %, because the loop holds the plates tens of mV apart under mismatch. Five attempts are recorded (design notes, Offset store across a frame). |
-| cf_droop (project row, at most 0.15 mV) | up to 0.36 mV at ff_hot | Read before isolate and 3 us after reconnection, with three mismatch samples a corner (signoff sim on la_core's extraction). The plates move apart at the two hand-over edges, not during the sleep, and the cause at the edges is not found yet (design notes, C_F inside the sleep). |
+| cf_droop (project row, at most 0.15 mV) | up to 0.91 mV at ss_cold | Read inside the sleep, where the keeper's input device pulls the P plate as VDDA collapses, and the charge returns at wake. A twin gate on the N plate was tried and not kept (design notes, C_F inside the sleep). |
 | 50 frames at 1 mV at ff_hot with mismatch | C_F walks about 0.8 mV a frame | The held output stays within 0.2 dB of the awake output. The sense integrates O5 over opposite carrier half cycles in alternate windows (design review H9). The fix changes the plan and needs its own review. |
 | detector matching | 1.9 to 2.1 mV (sigma) on the taps on O1 to O5 | 25 um2 a device; 100 um2 reaches 1 mV but its gate capacitance put the wake row over its limit at ff_hot. |
 | CI time | 2308 s on 8 cores | Over the 25 minutes, since the rebuilt la_core extraction slows every channel transient. |
