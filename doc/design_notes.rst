@@ -195,7 +195,24 @@ CI time
 rebuilt. The la_core extraction grew from about 70 to 129 devices, its two keeper
 amplifiers run at MHz bandwidths whenever the channel is awake, and every channel transient
 pays for them. The frames bench adds two twelve-frame runs at ff_hot (about 12
-core-minutes each). CI is over its 25 minutes, and the item is listed.
+core-minutes each). In the landing run of dee537d the wake bench did not finish within
+signoff's default 30 minutes at any corner, so it now has 45. Three ways to a shorter run
+were tried on the extraction of 27bc164 and not kept:
+
+1. A d_cosim output delay of 4.5 us with 4 us steps on every sequencer bench. The wake bench
+   at tt took 9327 points instead of 16215 (err_db 0.162 dB against 0.163 dB), and
+   channel_steps at tt 7145 instead of 13478 (0.146 dB against 0.149 dB). With the delay
+   longer than the 1 us clock period, d_cosim dropped an output edge: in the frames bench
+   hold never rose at the end of the second window, and the model bench found hold low
+   at 2.9 ms.
+2. Conformance steps of 5 us instead of 2 us: 39 % fewer Newton iterations at tt and err_db
+   within 0.004 dB. It was not kept, because one 5 us step of the 100 mV tone once landed on
+   a false solution of the res_xhigh_po body (see the deck).
+3. KLU gave no gain on the conformance deck (443 s against 433 s), and reltol=1e-3 saved
+   13 % of its iterations.
+
+Most of the time goes to the sequencer benches, whose steps d_cosim holds under 0.8 us.
+CI is over its 25 minutes, and the item is listed.
 
 Sense offset
 ~~~~~~~~~~~~
