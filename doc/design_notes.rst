@@ -154,13 +154,28 @@ read 1 us into the window).
 5. A keeper of four times the input area, meant to halve its random offset, rang in the
    hand-over and left up to 0.6 mV at ff_hot. The keeper kept its W=10 L=2 pair.
 
-The row cf_frame (at most 0.02 mV with three mismatch samples) is met at tt and ss_cold
-and still missed at ff_hot by up to 0.06 mV. There the two plates take charges that differ
-by about 30 % at both edges, because under mismatch the loop holds the plates up to 50 mV
-apart, and a transmission gate's net charge depends on its voltage. Dummy switches or
-smaller main switches are the next step. The store bench prints each plate's change,
-X against the P plate before reconnection, and cf_window_mv, the integrator's own output
-over the first 40 us of the window.
+The row cf_frame (at most 0.02 mV with three mismatch samples) was then met at tt and
+ss_cold and missed at ff_hot, with 0.046, 0.008 and 0.046 mV. Its three samples showed that
+the miss followed the keeper's offset (X stood +4.98, -0.91 and +1.90 mV off the P plate),
+not the plates' difference (+28, +4 and -53 mV). Instrumented runs of the store bench at
+ff_hot put it at the hand-over edges:
+
+* While both the keeper and the P plate's main switch conduct, the keeper's offset drives
+  charge through the switch. Overlaps of 14 and 20 ns at ff_hot left about 7 uV on the plate
+  for every mV of offset.
+* As MAIN rises, the closing switch kicks X about 9 mV above the plate, and the kick runs
+  into the plate before the keeper lets go.
+
+Ten fixes were tried at ff_hot. Shorter overlaps alone left 0.017 to 0.020 mV, and below
+about 3 ns the keeper let go of X before the main switch was fully on (0.04 to 0.06 mV).
+A resistor in the keeper's path made its hold weak (up to 0.11 mV). A keeper mirror of four
+or sixteen times the area halved the offset but left 0.017 to 0.024 mV. Dummy switches on X
+leaked into X and moved O5's offset past the loop_offset row. Shorter switches at the copy
+gates broke the window's own trim. The store now has overlaps of 5 to 17 ns (XM21 L=3, XM22
+L=6) and half-size dummies of the P plate's main switch on KO, driven in antiphase, which
+give back the X side's share of the kick. cf_frame then read 0.002 to 0.016 mV at the three
+corners, and loop_offset and keeper_stability did not move (signoff sim at the three
+corners with the sleep switch below in place).
 
 C_F inside the sleep
 ~~~~~~~~~~~~~~~~~~~~
@@ -180,13 +195,28 @@ falls by 0.8 V and its tail rises.
    schematic), because the real device's drain swings with VDDA and the twin's does not. It
    was not kept.
 
+3. A copy of the whole keeper on the N plate, its output unloaded, with a CMOS switch in
+   series with the keeper's own switch that opens in sleep, so that the keeper's output is
+   unloaded like its copy's. On the schematic it gave 0.015 to 0.025 mV at tt, 0.034 to
+   0.079 mV at ss_cold and 0.032 to 0.056 mV at ff_hot. A first version cut the keeper
+   switch itself in sleep. That toggles KEEP and KEEPB, whose tracks run beside the P
+   plate's, at both sleep edges, and on the extraction it gave 0.067 to 0.147 mV at tt,
+   0.082 to 0.166 mV at ss_cold and 0.046 to 0.189 mV at ff_hot. The series switch leaves
+   them still through the sleep. The copy raises the active current from 15.3 to 16.7 uA.
+
+On la_core's extraction, attempt 3 gives 0.023 to 0.060 mV at tt, 0.065 to 0.253 mV at
+ss_cold and 0.019 to 0.113 mV at ff_hot (three mismatch samples a corner, signoff sim of
+commit 7293958). The sample that misses holds the plates 36 mV apart, and the two input
+devices' tails settled 21 mV apart in its sleep, so the copy no longer matched the keeper.
+cf_droop stays listed as missed.
+
 The bench also prints the plates read connected, before isolate rises and 3 us after
-reconnection (cf_reconnected_mv), which the row does not judge. On la_core's extraction with
-three mismatch samples a corner it gave 0.28 to 0.34 mV at tt, 0.19 to 0.26 mV at ss_cold
-and 0.20 to 0.36 mV at ff_hot. In the nominal run at ff_hot the P plate moved -0.25 mV at
-the isolating edge and -0.24 mV at reconnection, and the N plate -0.04 and -0.16 mV, while
-the plates moved together through the sleep. What sets the difference at the two edges is
-not found yet, and cf_droop is listed as missed.
+reconnection (cf_reconnected_mv), which the row does not judge. The schematic gives 0.01 to
+0.03 mV, the extraction up to 0.3 mV, because of wiring. The extraction coupled X to KEEP
+by 7.9 fF and to KEEPB by 4.0 fF, and as the keeper let go after reconnection that
+difference kicked X, which was then joined to the P plate. The keeper switch is now drawn
+with its gate beside KM instead of X, which took the reading at ff_hot from 0.25 to 0.33 mV
+down to 0.03 to 0.12 mV, and at tt from 0.28 to 0.31 mV to 0.23 to 0.26 mV.
 
 CI time
 ~~~~~~~

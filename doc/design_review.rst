@@ -361,7 +361,8 @@ cut's review above.
        on the plate (0.5 to 1.6 fC a frame).
      - Serious
      - A two-stage keeper with a low output impedance, always biased while awake, through
-       a CMOS switch, and a make-before-break hand-over of tens of ns at both edges.
+       a CMOS switch, and a make-before-break hand-over at both edges (overlaps of 5 to
+       17 ns), with half-size dummies of the P plate's switch on the keeper's output.
      - Row cf_frame; the store bench prints X against the P plate before reconnection and
        both overlaps; row keeper_stability.
    * - S4
