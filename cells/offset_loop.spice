@@ -127,14 +127,8 @@ XM40 REFB MAINB CFN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.
 * in the hand-over, and cut as it let go, its output kicked the plate 0.5 mV.
 XKEEP VDDA VSS VBN CFP KO KO keeper_amp
 * keeper switch, CMOS with its well on VDD; short, so its own charge is small
-XM48 KM KEEP X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM49 KM KEEPB X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* sleep switch in series, CMOS, open in sleep
-* It leaves the keeper's output unloaded in sleep like its copy's. The keeper switch's own controls
-* (KEEP, KEEPB) must hold still through the sleep, because their tracks run beside the P plate's.
-XM64 KO SLEEPB KM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM65 KO SLEEPL KM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM48 KO KEEP X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM49 KO KEEPB X VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dummies of the P plate's main switch, half size, in antiphase
 * At reconnection the closing switch kicked X and the keeper's output by several mV, and the kick
@@ -148,12 +142,6 @@ XM77 KO MAIN KO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 p
 * both edges, so the two switches split their charge alike. On the bare REF diode, the closing
 * switch lifted REF 3 mV and left 0.05 mV more on the N plate than on the P plate at ss_cold.
 XREFBUF VDDA VSS VBN REF REFB REFB keeper_amp
-
-* keeper copy on the N plate, its output unloaded
-* Its input device loads the N plate as the keeper's loads the P plate, so both plates move alike
-* as VDDA falls and returns. With the keeper's gate alone on the P plate, the plates drew 0.8 mV
-* apart inside the sleep at ss_cold.
-XKEEPN VDDA VSS VBN CFN KON KON keeper_amp
 
 * C_F, 20 pF a plate in four 5 pF units
 XC1 CFP VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -131,54 +131,81 @@ false operating points under mismatch (the design notes).
 Conformance under mismatch at the outer corners
 -----------------------------------------------
 
-With the seventh rectifier on O5 and the matched detectors (25 um2 a device on the taps
-on O1 to O5), ten samples at ss_cold were run with::
+With the seventh rectifier on O5, the matched detectors (25 um2 a device on the taps on O1
+to O5) and the rebuilt offset store, ten samples at each outer corner were run with::
 
-    signoff sim signoff/logamp.toml conformance --corner ss_cold --samples 10 -j 3
+    signoff sim signoff/logamp.toml conformance --corner ss_cold -j 3
+    signoff sim signoff/logamp.toml conformance --corner ff_hot -j 3
 
-on 2026-12-23, on the rectifier, envelope and channel cells of commit 943d56e with la_core
-as drawn at commit 5cbaefc (before the offset store was rebuilt). The worst sample is
-0.58 dB, against 1.89 dB for the first cut, and the low edge is 0.18 or 0.32 mV in every
-sample. The same record at ff_hot, and both on the rebuilt offset store, have not been run
-again. CI runs five samples at each outer corner (conformance_mismatch_ss_cold and
-conformance_mismatch_ff_hot).
+on 2026-12-24 at commit 7293958, with la_core as its extraction. Every sample gave a value.
+The worst is 0.87 dB at ss_cold and 0.62 dB at ff_hot, against 1.89 and 1.75 dB for the
+first cut, and the nominal runs give 0.45 and 0.16 dB. The low edge is 0.18 or 0.32 mV in
+every sample but one (0.56 mV at ff_hot). CI runs five samples at each outer corner
+(conformance_mismatch_ss_cold and conformance_mismatch_ff_hot). Adding devices to la_core
+changes the order of the mismatch draws, so these samples are not the same draws as those
+of earlier records.
 
-.. list-table:: err_db (dB) and low_edge_mv (mV) at ss_cold, matched detectors
+.. list-table:: err_db (dB) and low_edge_mv (mV) under mismatch, commit 7293958
    :header-rows: 1
 
    * - Sample
-     - err_db
-     - low_edge
+     - ss_cold err_db
+     - ss_cold low_edge
+     - ff_hot err_db
+     - ff_hot low_edge
    * - 1
-     - 0.16
+     - 0.29
      - 0.32
-   * - 2
      - 0.35
-     - 0.18
-   * - 3
+     - 0.56
+   * - 2
+     - 0.37
      - 0.32
+     - 0.12
+     - 0.32
+   * - 3
+     - 0.27
+     - 0.18
+     - 0.23
      - 0.18
    * - 4
-     - 0.20
+     - 0.36
+     - 0.32
+     - 0.62
      - 0.32
    * - 5
-     - 0.48
+     - 0.42
+     - 0.32
+     - 0.09
      - 0.32
    * - 6
-     - 0.43
+     - 0.13
+     - 0.18
+     - 0.37
      - 0.18
    * - 7
-     - 0.50
+     - 0.87
+     - 0.32
+     - 0.32
      - 0.32
    * - 8
-     - 0.11
+     - 0.06
+     - 0.32
+     - 0.37
      - 0.32
    * - 9
-     - 0.15
+     - 0.22
      - 0.18
+     - 0.19
+     - 0.32
    * - 10
-     - 0.58
+     - 0.71
      - 0.18
+     - 0.36
+     - 0.18
+
+An earlier record at ss_cold alone, on la_core as drawn at commit 5cbaefc before the offset
+store was rebuilt, had its worst sample at 0.58 dB.
 
 The first cut's record follows, as it was run.
 

@@ -173,9 +173,10 @@ or sixteen times the area halved the offset but left 0.017 to 0.024 mV. Dummy sw
 leaked into X and moved O5's offset past the loop_offset row. Shorter switches at the copy
 gates broke the window's own trim. The store now has overlaps of 5 to 17 ns (XM21 L=3, XM22
 L=6) and half-size dummies of the P plate's main switch on KO, driven in antiphase, which
-give back the X side's share of the kick. cf_frame then read 0.002 to 0.016 mV at the three
-corners, and loop_offset and keeper_stability did not move (signoff sim at the three
-corners with the sleep switch below in place).
+give back the X side's share of the kick. cf_frame then read 0.003 to 0.006 mV at tt,
+0.002 to 0.006 mV at ss_cold and 0.004 to 0.013 mV at ff_hot, and loop_offset and
+keeper_stability did not move (signoff sim of each bench at the three corners). The planted
+NMOS-only keeper switch then misses cf_frame at tt (0.048 mV) and ss_cold (0.06 mV).
 
 C_F inside the sleep
 ~~~~~~~~~~~~~~~~~~~~
@@ -197,26 +198,39 @@ falls by 0.8 V and its tail rises.
 
 3. A copy of the whole keeper on the N plate, its output unloaded, with a CMOS switch in
    series with the keeper's own switch that opens in sleep, so that the keeper's output is
-   unloaded like its copy's. On the schematic it gave 0.015 to 0.025 mV at tt, 0.034 to
-   0.079 mV at ss_cold and 0.032 to 0.056 mV at ff_hot. A first version cut the keeper
-   switch itself in sleep. That toggles KEEP and KEEPB, whose tracks run beside the P
-   plate's, at both sleep edges, and on the extraction it gave 0.067 to 0.147 mV at tt,
-   0.082 to 0.166 mV at ss_cold and 0.046 to 0.189 mV at ff_hot. The series switch leaves
-   them still through the sleep. The copy raises the active current from 15.3 to 16.7 uA.
+   unloaded like its copy's (commit 7293958). On the schematic it gave 0.015 to 0.025 mV at
+   tt, 0.034 to 0.079 mV at ss_cold and 0.032 to 0.056 mV at ff_hot, and on la_core's
+   extraction 0.023 to 0.060 mV at tt, 0.065 to 0.253 mV at ss_cold and 0.019 to 0.113 mV
+   at ff_hot. A first version, which cut the keeper switch itself in sleep, toggled KEEP
+   and KEEPB beside the P plate's track at both sleep edges and gave up to 0.189 mV. The
+   copy was not kept, because it made duty cycling worse. On the frames bench at ff_hot
+   without mismatch the held output of odd and even frames drew 0.74 dB apart with it,
+   against 0.35 dB without it (the awake output alternates by 0.14 dB in both).
 
-On la_core's extraction, attempt 3 gives 0.023 to 0.060 mV at tt, 0.065 to 0.253 mV at
-ss_cold and 0.019 to 0.113 mV at ff_hot (three mismatch samples a corner, signoff sim of
-commit 7293958). The sample that misses holds the plates 36 mV apart, and the two input
-devices' tails settled 21 mV apart in its sleep, so the copy no longer matched the keeper.
-cf_droop stays listed as missed.
+With the store as built, cf_droop reads 0.06 to 0.35 mV at tt, 0.55 to 1.24 mV at ss_cold
+and 0.20 to 0.53 mV at ff_hot (three mismatch samples a corner on the extraction, signoff
+sim of the committed store), and it stays listed as missed.
 
 The bench also prints the plates read connected, before isolate rises and 3 us after
 reconnection (cf_reconnected_mv), which the row does not judge. The schematic gives 0.01 to
-0.03 mV, the extraction up to 0.3 mV, because of wiring. The extraction coupled X to KEEP
-by 7.9 fF and to KEEPB by 4.0 fF, and as the keeper let go after reconnection that
-difference kicked X, which was then joined to the P plate. The keeper switch is now drawn
-with its gate beside KM instead of X, which took the reading at ff_hot from 0.25 to 0.33 mV
-down to 0.03 to 0.12 mV, and at tt from 0.28 to 0.31 mV to 0.23 to 0.26 mV.
+0.03 mV and the extraction 0.20 to 0.33 mV, because of wiring. The extraction couples X to
+KEEP by 7.9 fF and to KEEPB by 4.0 fF, and as the keeper lets go after reconnection that
+difference kicks X, which is then joined to the P plate. Drawing the keeper switch with its
+gate beside KO instead of X took the reading at ff_hot down to 0.03 to 0.12 mV, but the
+held output of odd and even frames then drew 0.61 dB apart on the frames bench without
+mismatch, so that change was not kept either.
+
+Held frames under new mismatch draws
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Adding the two dummies to la_core changed the order of the mismatch draws, and the first
+frames sample at ff_hot is now a channel whose awake output at 1 mV alternates by 1.06 dB
+between the two carrier half cycles, from its untrimmed input offset. The row frames_held
+judges the held output against the mean of the two half cycles, so that draw starts at
+0.53 dB before any duty cycling, and it reads 0.62 dB. What duty cycling adds is +0.09 and
+-0.07 dB in that sample and +0.13 and -0.20 dB in the second (signoff sim, two samples at
+ff_hot). Without mismatch, the held frames alternate by 0.35 dB with the store as built,
+against 0.42 dB before the hand-over was shortened. The row stays in, listed as missed.
 
 CI time
 ~~~~~~~

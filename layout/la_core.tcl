@@ -225,8 +225,8 @@ set row(1) {
 }
 
 # Stages 2 to 5, then the offset loop: the sense pair side by side, the three W = 40 diodes and
-# copy together, the keeper with its input pair side by side, its switches and the dummies, the main
-# switches, the REF buffer, the keeper's twin and the auxiliary pair beside C_F
+# copy together, the keeper with its input pair side by side, its switch and the dummies, the main
+# switches, the REF buffer and the auxiliary pair beside C_F
 set row(2) {
     x2.m1   pair    {O2N O1P X2_TAIL}
     x2.m2   pair    {O2P O1N X2_TAIL}
@@ -253,10 +253,8 @@ set row(2) {
     x6.m42  kpair   {K1 CFP KS}
     x6.m45  ktail   {KS VBN VSS}
     x6.m47  ksink   {KO VBN VSS}
-    x6.m64  keyn    {KO SLEEPB KM}
-    x6.m65  keyp    {KO SLEEPL KM VDD}
-    x6.m48  keyn    {X KEEP KM}
-    x6.m49  keyp    {X KEEPB KM VDD}
+    x6.m48  keyn    {KO KEEP X}
+    x6.m49  keyp    {KO KEEPB X VDD}
     x6.m76  dummyn  {KO MAINB KO}
     x6.m77  dummyp  {KO MAIN KO VDD}
     x6.m37  switch  {X MAIN CFP}
@@ -270,13 +268,6 @@ set row(2) {
     x6.m81  kdrive  {REFB R1 VDDA VDDA}
     x6.m79  kmirror {R1 RD VDDA VDDA}
     x6.m78  kmirror {RD RD VDDA VDDA}
-    x6.m83  kmirror {ND ND VDDA VDDA}
-    x6.m84  kmirror {N1 ND VDDA VDDA}
-    x6.m86  kdrive  {KON N1 VDDA VDDA}
-    x6.m87  kpair   {ND KON NS}
-    x6.m88  kpair   {N1 CFN NS}
-    x6.m85  ktail   {NS VBN VSS}
-    x6.m89  ksink   {KON VBN VSS}
     x6.m50  aux     {O2P CFP AS1}
     x6.m51  aux     {O2N CFN AS2}
 }
@@ -340,15 +331,14 @@ set top_channel [lindex $row_numbers end]
 set tracks(1) {VSS VBN X1A_TAIL X1B_TAIL X1C_TAIL X1D_TAIL O1N O1P INP INN VCM VT BP BN
     ISOLATEB ISOLATE VDD}
 set tracks(2) {VSS VBN O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N X2_TAIL X3_TAIL X4_TAIL X5_TAIL
-    ST DA DB VDDA SLEEPB SLEEPL NB REF KD KS K1 KO KM X RD RS R1 REFB ND NS N1 KON AS1 AS2 VDD
-    KEEPB KEEP CFP MAIN CFN MAINB}
+    ST DA DB VDDA NB REF KD KS K1 KO X RD RS R1 REFB AS1 AS2 VDD KEEPB KEEP CFP MAIN CFN MAINB}
 set tracks(3) {VSS VBN VDDA VDD SLEEPB SLEEPL NB ISOLATE ISOLATEDB ISOLATED MN MAIN MAINB KP KEEPB
     KEEP NBG X XB RP REF RM AS1 AS2}
 set tracks(4) {VSS VBN VDDA VDD MAIN MAINB ST STA STB STC STD STE STF X DA DAG XA
     O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N VCM BP BN AS1 AS2}
 
 # Spine verticals, left to right, ports first
-set spine {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB SLEEPL O1P O1N O2P O2N O3P O3N O4P O4N
+set spine {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB O1P O1N O2P O2N O3P O3N O4P O4N
     O5P O5N VCM BP BN DA ST X NB REF AS1 AS2 MAIN MAINB KEEP KEEPB}
 set ports {VDD VDDA VSS VBN INP INN ISOLATE ISOLATEB SLEEPB O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N}
 
@@ -651,8 +641,8 @@ foreach stub $res_terminals {
 }
 
 puts "la_core: placing the capacitors"
-# The Miller capacitors of the keeper, the REF buffer and the keeper's twin and the delay capacitor
-# stand right of the rows, above the channels they come down to. C_F is two columns of four 50 um units further
+# The keeper's and the REF buffer's Miller capacitors and the delay capacitor stand right of the
+# rows, above the channels they come down to. C_F is two columns of four 50 um units further
 # right, CFP then CFN, above channel 2, whose tracks reach no farther than the small capacitors,
 # so no m3 track runs under C_F.
 set right 0
@@ -661,7 +651,7 @@ foreach number $row_numbers {
 }
 set right [expr {max($right, $res_end)}]
 set x [expr {$right + 4.0}]
-foreach {tag top bottom channel} {miller K1 KO 2 miller R1 REFB 2 miller N1 KON 2 delay ISOLATEDB VSS 3} {
+foreach {tag top bottom channel} {miller K1 KO 2 miller R1 REFB 2 delay ISOLATEDB VSS 3} {
     lassign [mim_half $tag] half_w half_h
     set cx [grid [expr {$x + $half_w}]]
     set cy [grid [expr {$y_res + $half_h + 1.0}]]

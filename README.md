@@ -34,8 +34,7 @@ The offset loop keeps its state in C_F (20 pF a plate). While the store is isola
 integrator output at the P plate, the N plate sits on REF through a matched switch driven by an identical buffer, and
 the output copies' gates hold their level, so that reconnection shares no charge onto C_F. The hand-over between keeper
 and main switch is make-before-break at both edges, with overlaps of 5 to 17 ns from a local delay, and half-size
-dummies give back the P plate's switch charge. A copy of the keeper loads the N plate as the keeper loads the P plate,
-and a switch opens the keeper's path in sleep, so that both plates move alike while VDDA is down.
+dummies give back the P plate's switch charge.
 
 The limiting chain and its offset loop (`la_core`) are drawn in Magic by `layout/la_core.tcl`: stage 1 as one
 common-centroid row (ABBAABBA with dummies at both ends), stages 2 to 5 and the loop's pairs as side-by-side pairs,
