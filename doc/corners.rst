@@ -137,7 +137,9 @@ to O5) and the rebuilt offset store, ten samples at each outer corner were run w
     signoff sim signoff/logamp.toml conformance --corner ss_cold -j 3
     signoff sim signoff/logamp.toml conformance --corner ff_hot -j 3
 
-on 2026-12-24 at commit 7293958, with la_core as its extraction. Every sample gave a value.
+on 2026-12-24 at commit 7293958, with la_core as its extraction. That commit's store had a
+keeper copy on the N plate, which was later taken out, so la_core then held more devices
+and its mismatch draws differ from CI's. Every sample gave a value.
 The worst is 0.87 dB at ss_cold and 0.62 dB at ff_hot, against 1.89 and 1.75 dB for the
 first cut, and the nominal runs give 0.45 and 0.16 dB. The low edge is 0.18 or 0.32 mV in
 every sample but one (0.56 mV at ff_hot). CI runs five samples at each outer corner
@@ -326,31 +328,40 @@ Review finding M1 asks how the offset store behaves over many duty-cycled frames
 at ff_hot with two mismatch samples, and lists the held OUT and the C_F difference late in
 every frame in each run folder's ``frames.txt``.
 
-It was run on 2026-12-23 at commit ca7ce77, the rebuilt offset store. Sample 1 ran to
-the end, but signoff voided it for an error line ("out of range for ^") that an overflow
-of the res_xhigh_po body printed in the operating point, so its figures below are read
-from its run log. Sample 2 was stopped by signoff's 30-minute limit. The bench now includes
-the envelope's start guesses, and the record allows 60 minutes a sample. It has not been
-run again.
+It was run with ``make frames50`` on 2026-12-24 at commit af3ffb6, the rebuilt offset store
+before the hand-over was shortened (25 minutes for both samples), and both samples ran to
+the end.
 
-.. list-table:: 50 frames at 1 mV, ff_hot, sample 1
+.. list-table:: 50 frames at 1 mV, ff_hot, commit af3ffb6
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Sample 1
+     - Sample 2
    * - C_F difference at frame 1 and frame 50 (mV)
      - +8.3, -32.6
+     - +12.1, -30.8
    * - C_F step between frames of one parity, largest (mV)
      - 1.67
+     - 1.72
+   * - C_F walk over the last ten frames (mV a frame)
+     - -0.73
+     - -0.79
    * - held OUT, frames 1, 49 and 50 (V)
      - 0.320, 0.318, 0.322
+     - 0.360, 0.361, 0.370
    * - err_db, odd and even frames against the awake output (dB)
      - -0.13, +0.17
+     - -0.29, +0.43
 
-The held output stays within 0.2 dB of the awake output over the 50 frames, but C_F walks
-by about 0.8 mV a frame and has not settled. The store bench leaves under 0.05 mV a frame
-without input, so the walk comes from the sense integrating O5 over opposite half cycles
-in alternate windows (design review H9). The item stays open in signoff/pending.
+Both samples meet the 0.5 dB of frames_held over 50 frames, but C_F walks by about 0.75 mV
+a frame and has not settled. The store bench leaves under 0.05 mV a frame without input,
+so the walk comes from the sense integrating O5 over opposite half cycles in alternate
+windows (design review H9). The item stays open in signoff/pending.
+
+The same record at commit 7293958, whose store had a keeper copy on the N plate (not kept,
+design notes, C_F inside the sleep) and other mismatch draws, gave 0.84 and 0.52 dB, with
+C_F walking about 0.7 mV a frame. The store as built now has not been run over 50 frames.
 
 The first cut's run, at commit 32a7545, moved C_F by -48 and -50 mV over 50 frames and
 alternated the held output by up to 48 mV between odd and even frames.

@@ -256,7 +256,8 @@ were tried on the extraction of 27bc164 and not kept:
    13 % of its iterations.
 
 Most of the time goes to the sequencer benches, whose steps d_cosim holds under 0.8 us.
-CI is over its 25 minutes, and the item is listed.
+The CI run of d71fc2e, with the wake bench's 45 minutes, took 2058 s, of which the
+logamp configuration's rows took 1878 s. CI is over its 25 minutes, and the item is listed.
 
 Sense offset
 ~~~~~~~~~~~~

@@ -43,14 +43,11 @@ extraction.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 27bc164 on 2026-12-23, which took 2308 s on
+The figures below were made by `.ci/run` on a clean clone of commit d71fc2e on 2026-12-24, which took 2058 s on
 8 cores, over the 25 minutes that CI must keep to (listed in `signoff/pending`). `signoff run signoff/la_core.toml`
 ended in SIGNOFF PASS (DRC, LVS, extraction, the core's noise and its layout fault). `signoff run signoff/logamp.toml`
-ended in SIGNOFF FAIL, because three mismatch runs (conformance at tt and ss_cold, hold at ss_cold) were voided by an
-overflow of the res_xhigh_po body in the operating point, am_gain_200hz listed its attempts in a form signoff does
-not read, and the keeper fault was not listed as pending. The commits after it add start guesses for R_IN's ends and
-the plates, give the attempts as files, and list the fault. The voided benches were rerun at their corners and
-samples after that change (marked rerun in the table), and the whole CI was not run again. Every row whose bench includes the limiting core runs
+ended in SIGNOFF OPEN: everything that failed is listed in `signoff/pending` (frames_held, cf_droop and
+am_gain_200hz), and its four planted faults were caught. Every row whose bench includes the limiting core runs
 on its Magic extraction (capacitance only), with the other blocks from their schematics with junction areas and
 estimated wire loads; signoff still prints "on the schematic" beside them. loop_stability, loop_offset,
 keeper_stability and cf_frame run the stages and the loop as schematics, and bias_startup and follower_stability
@@ -60,15 +57,15 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, l
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | conformance, 1 to 100 mV | at most 2 dB | 0.23 | 0.45 | 0.16 | met |
-| conformance_mismatch, 10 samples | at most 2 dB | 0.68 | | | met (rerun) |
-| wake, 40 us after enable, worst of six wakes at 10 mV | at most 0.5 dB | 0.163 | 0.166 | 0.290 | met |
+| conformance_mismatch, 10 samples | at most 2 dB | 0.92 | | | met |
+| wake, 40 us after enable, worst of six wakes at 10 mV | at most 0.5 dB | 0.164 | 0.167 | 0.290 | met |
 | noise, 10 Hz to 10 kHz, input-referred, extracted core | at most 15 uVrms | 7.12 | 7.01 | 7.39 | met |
 | active_current | at most 30 uA | 15.3 | | | met |
-| sleep_current | at most 20 nA | 0.124 | | | met |
+| sleep_current | at most 20 nA | 0.127 | | | met |
 | hold_drift, 600 us | at most 10 mV | | | 0.55 | met |
-| model, Verilog-A against transistors at 1, 10 and 100 mV | at most 0.5 dB | 0.353 | 0.383 | 0.298 | met |
+| model, Verilog-A against transistors at 1, 10 and 100 mV | at most 0.5 dB | 0.353 | 0.383 | 0.299 | met |
 | main_typical, AM stimulus, duty-cycled | at most 2 dB | 0.67 | | | met |
-| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.15 | 0.36 | 0.18 | met |
+| main_corners, 1, 10 and 100 mV, duty-cycled | at most 2 dB | 0.15 | 0.36 | 0.17 | met |
 | loop_stability, phase margin | at least 60 deg | 89.4 | 89.6 | 89.2 | met |
 | bias_startup | at most 20 us | 1.32 | 1.58 | 1.16 | met |
 | seq_bench, failures | 0 | 0 | | | met |
@@ -79,16 +76,16 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, l
 | low_edge (stretch) | at most 0.3 mV | 0.32 | 0.32 | 0.32 | missed, gates nothing |
 | fast_wake (stretch) | at most 15 us | 19.4 | 19.4 | 19.4 | missed, gates nothing |
 | am_gain_200hz (project) | at least 0.7 | 0.683 | | | pending: out of reach after three attempts |
-| loop_offset (project), O5's offset over 31.6, 5 samples | at most 0.1 mV | 0.093 | | | met |
+| loop_offset (project), O5's offset over 31.6, 5 samples | at most 0.1 mV | 0.092 | | | met |
 | keeper_stability (project), phase margin | at least 60 deg | 68.5 | 71.9 | 69.6 | met |
-| cf_frame (project), C_F per frame, 3 samples | at most 0.02 mV | 0.012 | 0.020 | 0.046 | pending: missed at ff_hot |
-| frames_held (project), twelve frames at 1 mV, 2 samples | at most 0.5 dB | | | 0.24 | met |
-| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | 0.69 | | met (rerun) |
-| conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 0.31 | met |
-| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.245 | 0.908 | 0.350 | pending: missed |
+| cf_frame (project), C_F per frame, 3 samples | at most 0.02 mV | 0.006 | 0.006 | 0.013 | met |
+| frames_held (project), twelve frames at 1 mV, 2 samples | at most 0.5 dB | | | 0.62 | pending: missed in sample 1 |
+| conformance_mismatch_ss_cold (project), 5 samples | at most 2 dB | | 1.08 | | met |
+| conformance_mismatch_ff_hot (project), 5 samples | at most 2 dB | | | 0.72 | met |
+| cf_droop (project), 3 mismatch samples | at most 0.15 mV | 0.353 | 1.24 | 0.53 | pending: missed |
 | follower_stability (project), phase margin | at least 60 deg | 89.3 | 89.7 | 89.1 | met |
 | envelope_poles (project), slowest held section | at least 1500 Hz | 2255 | 1715 | 3049 | met |
-| wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.070 | -0.012 | 0.100 | met |
+| wake_settled_start (project), twin at the first wake | within 0.5 mV | -0.070 | -0.012 | 0.099 | met |
 | seq_reset_awake (project), failures | 0 | 0 | | | met |
 | core_noise (la_core.toml), extracted core alone | at most 15 uVrms | 7.16 | 7.04 | 7.45 | met |
 
@@ -105,12 +102,16 @@ filter model and the input envelope.
 ![OUT and the input envelope under the AM stimulus](doc/channel_am.png)
 
 The offset store is judged three ways. The store bench (cf_frame) reads C_F's differential change across one sleep
-with its hand-over, which is 0.02 mV or less at tt and ss_cold and up to 0.046 mV at ff_hot, where the two plates'
-switches take charges that differ with the plates' voltages. The frames bench (frames_held) runs twelve duty-cycled
-frames at 1 mV beside the same channel awake, and the held output of odd and even frames stays within 0.24 dB. The
-50-frame record shows the held output within 0.2 dB of the awake output over 50 frames, but C_F still walks about
-0.8 mV a frame at 1 mV, from the sense integrating O5 over opposite carrier half cycles in alternate windows (design
-review H9), against 1.2 mV a frame and a held output alternating by up to 48 mV before the store was rebuilt.
+with its hand-over, which is 0.013 mV or less at every corner since the hand-over was shortened and the P plate's
+switch got dummies. The frames bench (frames_held) runs twelve duty-cycled frames at 1 mV beside the same channel
+awake. Duty cycling adds at most 0.2 dB to the held output there, but in the first mismatch sample the awake output
+itself alternates by 1.06 dB between the two carrier half cycles, half of which the row's reference takes, so the row
+reads 0.62 dB and is listed (design notes, Held frames under new mismatch draws). The 50-frame record, made before the
+hand-over was shortened, keeps the held output within 0.43 dB of the awake output over 50 frames, but C_F still walks
+about 0.75 mV a frame at 1 mV, from the sense integrating O5 over opposite carrier half cycles in alternate windows
+(design review H9). cf_droop reads C_F inside the sleep, where the keeper's input device pulls the P plate as VDDA
+collapses; a copy of the keeper on the N plate met it at tt and ff_hot but made the held frames alternate more, and
+was not kept (design notes, C_F inside the sleep).
 
 Records outside CI are in `doc/`: the crossed corners, the mismatch records, twelve frames at tt and ss_cold and the
 50-frame run in `corners.rst`, the carrier-phase sweep in `phase_sweep.rst` and carriers off the centre in
@@ -121,11 +122,11 @@ store was rebuilt and the seventh rectifier added, and have not been run again. 
 The Verilog-A model (`model/logamp_channel.va`) takes its parameters from block runs that the model bench makes at
 each corner, and its records (the transfer curve from 0.1 to 300 mV, the held-sample gain from 50 to 400 Hz, the carrier
 phase and carriers from 1.3 to 1.7 kHz) are in `doc/model_*.rst`; those records were made on the six-rectifier model
-and have not been made again. Four planted faults are caught on every run: the grounded start-up kick and the doubled
-C_E2 in circuits, an open resistor in the layout, and a short settle count in the logic. A fifth, an NMOS-only keeper
-switch, is aimed at cf_frame, and stays listed until that row is met at every corner.
+and have not been made again. Five planted faults are caught on every run: the grounded start-up kick, the doubled
+C_E2 and an NMOS-only keeper switch (caught by cf_frame at tt and ss_cold) in circuits, an open resistor in the layout,
+and a short settle count in the logic.
 
-`signoff/pending` lists every open item: am_gain_200hz, cf_frame and cf_droop, the keeper fault, the 50-frame walk,
+`signoff/pending` lists every open item: am_gain_200hz, frames_held and cf_droop, the 50-frame walk,
 the detector matching and the CI time, with a 'tool:' row for signoff's "on the schematic" label. The design review,
 with the test that covers each finding, is in `doc/design_review.rst`, and the failures met during design are in
 `doc/design_notes.rst`.
