@@ -12,7 +12,7 @@ LAYOUT := build/layout
 GDS := $(LAYOUT)/la_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test main phases detuned frames frames50 crossings stage-op datasheet-plots datasheet-rows seq-reset seq-bench flow clean
+.PHONY: all test main phases detuned frames frames50 powerup crossings stage-op datasheet-plots datasheet-rows seq-reset seq-bench flow clean
 .PHONY: model-params model-records model-transfer model-am-gain model-phase model-carriers
 
 OSDI := build/model/logamp_channel.osdi
@@ -100,6 +100,12 @@ frames: all $(GDS)
 # Run the frames bench over 50 frames at ff_hot with two mismatch samples, the fewest that signoff draws
 frames50: all $(GDS)
 	signoff sim benches/records.toml frames50 --corner ff_hot --samples 2 -j 2 --out build/frames50
+
+# Run the awake channel from a cold supply at 1 mV at the three corners and write doc/powerup.rst
+# Each corner simulates 450 ms, which takes about 40 minutes on one core.
+powerup: all $(GDS)
+	signoff sim benches/records.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/powerup
+	python3 scripts/powerup.py page build/powerup/spec/powerup --name "make powerup ($(SWEEP_RUN))"
 
 # Run each block's shortest bench at the crossed corners of the supply, temperature and passives
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
