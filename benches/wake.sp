@@ -17,7 +17,6 @@ VRST rstn 0 PWL(0 0 0.5u 0 0.51u {vdd})
 XSEQ vdd 0 enable rstn sleep isolate hold wake_drive
 
 * sensors: 10 mV tones at carrier phases half a ripple period apart
-* The twin's own ripple bounds the phases in between (below), so two measured phases suffice.
 .param carrier_hz=1500
 .csparam frequency_hz={carrier_hz}
 * Start every tone from zero (a delay, not a phase), so that the operating point leaves no DC on
@@ -65,9 +64,9 @@ meas tran twin_first avg v(out3) from=$&twin_from to=3.04m
 let twin_first_mv = 1000*(twin_first - steady)
 let slope_mv_per_db = 1000*scale
 
-* bound the carrier phases between the two channels by the twin's own ripple
-* At the fixed point a duty-cycled channel shows the always-on output at its ripple phase, so the
-* twin's largest excursion from its mean over one ripple period is the worst phase's wake error.
+* add the twin's own ripple over one ripple period
+* At the fixed point a duty-cycled channel shows the always-on output at its ripple phase. The
+* always-on output also moves at the carrier frequency, so other carrier phases can read higher.
 let ripple_from = 8m - 0.5/frequency_hz
 meas tran twin_max max v(out3) from=$&ripple_from to=8m
 meas tran twin_min min v(out3) from=$&ripple_from to=8m
@@ -112,7 +111,7 @@ while wake <= 6
   let wake = wake + 1
 end
 
-* judge the worst of the measured wakes and the ripple bound
+* judge the worst of the measured wakes and the twin's ripple
 let err_phases_db = err_db
 let err_db = max(err_phases_db, ripple_db)
 

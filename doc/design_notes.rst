@@ -97,8 +97,8 @@ against the mean of the two. The first 50-frame run also showed C_F walking abou
 a frame, which was first put down to this half cycle (design review H9). Most of it was the
 charge shared from the floating integrator output at reconnection (Offset store across a
 frame). With the offset store, twelve frames at 1 mV still move C_F by 6 to 10 mV, and a
-50-frame run at ff_hot by -41 mV in one mismatch sample, while the held output stays within
-0.2 dB of the awake output. The store bench without input leaves under 0.05 mV a frame, so
+50-frame run at ff_hot by -41 mV in one mismatch sample, while the held output stayed within
+0.2 dB of the awake output over those frames. The store bench without input leaves under 0.05 mV a frame, so
 the rest comes from the sense integrating O5 over opposite half cycles in alternate
 windows. C_F has not settled after 50 frames, and the item stays open.
 

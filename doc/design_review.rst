@@ -30,7 +30,7 @@ that made them.
      - The conformance bench prints ENV peak to peak at 1, 10 and 100 mV
        (ripple_1mv_mv, ripple_10mv_mv, ripple_100mv_mv) and the error at every tone. The
        wake bench steps the carrier phase by half a ripple period over two channels and
-       bounds the phases between by the always-on twin's ripple (H4), and reports the
+       adds the always-on twin's ripple over one ripple period (H4), and reports the
        worst (wake.err_db).
    * - R2
      - Widening rectifier 1 by 10 dB puts its knee near 212 mV and leaves a 20 dB gap
@@ -78,8 +78,8 @@ that made them.
        mismatch samples at each corner, and the store bench gives cf_frame over the whole
        frame (F2). ``make frames50`` runs 50 duty-cycled frames at 1 mV at ff_hot with two
        mismatch samples, recorded in the corner records page. Open: with the rebuilt store
-       C_F still walks about 0.8 mV a frame there (the first cut: 1.2 mV), while the held
-       output stays within 0.2 dB of the awake output (see H9).
+       C_F still walks about 0.8 mV a frame there (the first cut: 1.2 mV), and the held
+       output moves away from the awake output as C_F walks (see H9).
    * - M2
      - At ss_cold the resistors and MIM run 15 % and 11.5 % high. A wait of 5 nominal
        time constants is then only 3.9 real ones and leaves about 1 dB at 100 mV.
@@ -230,9 +230,10 @@ that made them.
        worst phase's wake error.
      - Serious
      - The wake bench takes the always-on twin's largest excursion from its mean over one
-       ripple period, which is the worst phase's error at the fixed point, and judges the
-       larger of that and two measured phases half a ripple period apart. Two phases
-       rather than four keep CI inside 30 minutes, and the bound covers the phases between.
+       ripple period and judges the larger of that and two measured phases half a ripple
+       period apart. Two phases rather than four keep CI inside 30 minutes. Other carrier
+       phases can read higher, because the always-on output also moves at the carrier
+       frequency.
      - Row wake (err_db, with err_phases_db and ripple_db printed beside it).
    * - H5
      - A dummy load switched by ISOLATE alone would hold SUM at VSS through sleep, with all
@@ -381,3 +382,22 @@ cut's review above.
      - frames_held at ff_hot alone in CI, the other corners and fifty frames as make
        targets. The bank is not built yet.
      - CI time on a clean clone, recorded in the README.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - From a cold supply C_F holds no correction, and OUT stays far above the log law
+       until the loop charges it. No document said so.
+     - Minor
+     - The acquisition time is stated in the datasheet and the README.
+     - ``make powerup``.

@@ -89,8 +89,8 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, l
 | seq_reset_awake (project), failures | 0 | 0 | | | met |
 | core_noise (la_core.toml), extracted core alone | at most 15 uVrms | 7.16 | 7.04 | 7.45 | met |
 
-The wake row takes the worse of two measured carrier phases and the always-on twin's own ripple, which bounds every
-phase in between. At ff_hot the ripple (0.29 dB) sets it. The fast_wake stretch reads the time at which OUT starts to
+The wake row takes the worse of two measured carrier phases and the always-on twin's own ripple over one ripple
+period; other carrier phases can read higher. At ff_hot the ripple (0.29 dB) sets it. The fast_wake stretch reads the time at which OUT starts to
 track, 19.4 us after enable, because the output is already within 0.5 dB then.
 
 The held samples follow 0.68 of a 200 Hz modulation (am_gain_200hz). Ten sections near 2.4 kHz met the project's
@@ -104,12 +104,13 @@ filter model and the input envelope.
 The offset store is judged three ways. The store bench (cf_frame) reads C_F's differential change across one sleep
 with its hand-over, which is 0.013 mV or less at every corner since the hand-over was shortened and the P plate's
 switch got dummies. The frames bench (frames_held) runs twelve duty-cycled frames at 1 mV beside the same channel
-awake. Duty cycling adds at most 0.2 dB to the held output there, but in the first mismatch sample the awake output
-itself alternates by 1.06 dB between the two carrier half cycles, half of which the row's reference takes, so the row
-reads 0.62 dB and is listed (design notes, Held frames under new mismatch draws). The 50-frame record, made before the
-hand-over was shortened, keeps the held output within 0.43 dB of the awake output over 50 frames, but C_F still walks
-about 0.75 mV a frame at 1 mV, from the sense integrating O5 over opposite carrier half cycles in alternate windows
-(design review H9). cf_droop reads C_F inside the sleep, where the keeper's input device pulls the P plate as VDDA
+awake. Over those twelve frames duty cycling adds at most 0.2 dB to the held output, but in the first mismatch sample
+the awake output itself alternates by 1.06 dB between the two carrier half cycles, half of which the row's reference
+takes, so the row reads 0.62 dB and is listed (design notes, Held frames under new mismatch draws). The 50-frame
+record, made before the hand-over was shortened, stayed within 0.43 dB of the awake output over those 50 frames, with
+C_F walking about 0.75 mV a frame at 1 mV, from the sense integrating O5 over opposite carrier half cycles in alternate
+windows (design review H9). The store as built walks in continuous duty cycling at 1 mV, is not settled after many
+frames, and moves the held output away from the always-on output as it walks, most at ff_hot. cf_droop reads C_F inside the sleep, where the keeper's input device pulls the P plate as VDDA
 collapses; a copy of the keeper on the N plate met it at tt and ff_hot but made the held frames alternate more, and
 was not kept (design notes, C_F inside the sleep).
 

@@ -132,10 +132,11 @@ Figures from the CI run of commit d71fc2e on 2026-12-24.
 
 <!-- rows: end -->
 
-The wake row takes the worse of two measured carrier phases and the always-on twin's own ripple, which bounds every
-phase in between. Noise is from `.noise` on the operating point of the awake channel. ngspice has no periodic noise
-analysis, and its devices are silent in transient, so the noise of the duty-cycled channel is this estimate; R_IN's
-thermal noise is added from its transfer function, because ngspice gives the kit's res_xhigh_po no noise.
+The wake row takes the worse of two measured carrier phases and the always-on twin's own ripple over one ripple
+period; other carrier phases can read higher. Noise is from `.noise` on the operating point of the awake channel.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of the duty-cycled
+channel is this estimate; R_IN's thermal noise is added from its transfer function, because ngspice gives the kit's
+res_xhigh_po no noise.
 
 ![Transfer curve and conformance error at the three corners](datasheet/transfer.png)
 
@@ -147,10 +148,10 @@ thermal noise is added from its transfer function, because ngspice gives the kit
 
 | item | value | source |
 |---|---|---|
-| active supply current, tt | 12.5 uA | supply bench, transient |
-| sleep supply current, tt, 27 C | 0.091 nA | supply bench, transient |
-| mean current over a 1 ms frame, tt | about 4.4 uA | 12.5 uA for the 353 us awake, an estimate |
-| drawn core (la_core), 365.6 x 296.7 um | 0.108 mm2 | `make layout` |
+| active supply current, tt | 15.3 uA | supply bench, transient |
+| sleep supply current, tt, 27 C | 0.127 nA | supply bench, transient |
+| mean current over a 1 ms frame, tt | about 5.4 uA | 15.3 uA for the 353 us awake, an estimate |
+| drawn core (la_core), 519.7 x 316.7 um | 0.165 mm2 | `make layout` |
 | MIM capacitors outside the core (envelope filter 40 units, C_H 2 units) | about 0.034 mm2 | device areas, not drawn |
 | sequencer, sky130hd, standard cells | 1383 um2 | OpenROAD flow, below |
 
@@ -221,7 +222,7 @@ These are make targets. Their pages are in `doc/`, with the run that made them.
 | carriers 1.45 and 1.55 kHz | transistors | wake 0.80 and 0.90 dB, over the 0.5 dB limit; main_corners 0.20 and 0.25 dB | `doc/detuned.rst` |
 | crossed corners of supply, temperature and passives | transistors | every row met; low_edge (stretch) missed | `doc/corners.rst` |
 | ten mismatch samples at ss_cold and ff_hot | transistors | conformance within 2 dB | `doc/corners.rst` |
-| 50 frames at 1 mV at ff_hot, with mismatch | transistors | missed: C_F walks about 1.2 mV a frame | `doc/corners.rst` |
+| 50 frames at 1 mV at ff_hot, with mismatch | transistors | missed: C_F walks about 0.75 mV a frame (commit af3ffb6) | `doc/corners.rst` |
 
 ## What is not met
 
@@ -230,7 +231,7 @@ These are make targets. Their pages are in `doc/`, with the run that made them.
 | am_gain_200hz (project row, at least 0.7) | 0.683 at tt | Ten sections near 2.25 kHz pass 0.682 of a 200 Hz modulation. Poles near 2.4 kHz met 0.7 in simulation, but res_xhigh_po's temperature coefficient, which ngspice drops, would then put the wake row over its limit at ff_hot. Three attempts are recorded (design notes, Held-sample gain against ripple). The next design is an exact-window integration into one held node, to be reviewed before it is built. |
 | frames_held (project row, at most 0.5 dB) | 0.62 dB at ff_hot, sample 1 | Duty cycling adds +0.09 and -0.07 dB there, but that mismatch draw's awake output alternates by 1.06 dB between the carrier half cycles at 1 mV, and the row's reference takes half of it. Sample 2 reads 0.12 dB (design notes, Held frames under new mismatch draws). |
 | cf_droop (project row, at most 0.15 mV) | up to 1.24 mV at ss_cold | Read inside the sleep, where the keeper's input device pulls the P plate as VDDA collapses. Three attempts are recorded; a copy of the keeper on the N plate met the row at tt and ff_hot but made held frames alternate more and was not kept (design notes, C_F inside the sleep). |
-| 50 frames at 1 mV at ff_hot with mismatch | C_F walks about 0.75 mV a frame | Recorded before the hand-over was shortened; the held output stays within 0.43 dB of the awake output. The sense integrates O5 over opposite carrier half cycles in alternate windows (design review H9). The fix changes the plan and needs its own review. |
+| offset store in continuous duty cycling at 1 mV | C_F walks about 0.75 mV a frame at ff_hot over 50 frames | The 50-frame record was made before the hand-over was shortened, and the held output stayed within 0.43 dB of the awake output over those 50 frames. The store as built walks in continuous duty cycling at 1 mV, is not settled after many frames, and moves the held output away from the always-on output as it walks, most at ff_hot. The sense integrates O5 over opposite carrier half cycles in alternate windows (design review H9). The fix changes the plan and needs its own review. |
 | detector matching | 1.9 to 2.1 mV (sigma) on the taps on O1 to O5 | 25 um2 a device; 100 um2 reaches 1 mV but its gate capacitance put the wake row over its limit at ff_hot. |
 | CI time | 2058 s on 8 cores | Over the 25 minutes. The sequencer benches' 0.8 us steps, which d_cosim needs, and the four-channel wake bench set it (design notes, CI time). |
 | low_edge (stretch, at most 0.3 mV) | 0.32 mV | The lowest tone within 2 dB on the quarter-decade grid; the 0.18 mV tone is about 2.5 dB off at ss_cold. A stretch row gates nothing. |
