@@ -102,8 +102,9 @@ frames50: all $(GDS)
 	signoff sim benches/records.toml frames50 --corner ff_hot --samples 2 -j 2 --out build/frames50
 
 # Run the awake channel from a cold supply at 1 mV at the three corners and write doc/powerup.rst
-# Each corner simulates 450 ms, which takes about 40 minutes on one core.
+# Each corner simulates 452 ms, which took 28 minutes on one core.
 powerup: all $(GDS)
+	@echo "powerup: tt, ss_cold and ff_hot at once, about 30 minutes on three cores"
 	signoff sim benches/records.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/powerup
 	python3 scripts/powerup.py page build/powerup/spec/powerup --name "make powerup ($(SWEEP_RUN))"
 

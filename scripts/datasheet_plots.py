@@ -21,6 +21,7 @@ import numpy as np
 from PIL import Image, PngImagePlugin
 
 from envfit import find_holds, read_carrier, read_record, stimulus, threshold
+import fitio
 from fitio import FitError, data_lines
 from logfit import NEPER_DB, error_db, fit_line, in_fit_range, read_points
 
@@ -140,16 +141,7 @@ def save(figure_handle, path, caption, colours=None):
 
 
 def numbers(path, number, text, fields, count):
-    if len(fields) != count:
-        raise FitError(f"{shown(path)}:{number}: garbled line, expected {count} columns "
-                       f"but found {len(fields)}")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise FitError(f"{shown(path)}:{number}: garbled line, not a number in '{text}'")
-    if not all(math.isfinite(value) for value in values):
-        raise FitError(f"{shown(path)}:{number}: NaN or inf in '{text}'")
-    return values
+    return fitio.numbers(shown(path), number, text, fields, count)
 
 
 def run_figure(path, name):

@@ -1,5 +1,7 @@
 # Input and output of the fit scripts
 
+import math
+
 import numpy as np
 
 
@@ -35,3 +37,17 @@ def data_lines(path, comments=False, shown=None):
         if text and (comments or not text.startswith("#")):
             result.append((number, text, text.split()))
     return result
+
+
+def numbers(shown, number, text, fields, count):
+    """The count numbers of one data line, or a FitError that names the file and line."""
+    if len(fields) != count:
+        raise FitError(f"{shown}:{number}: garbled line, expected {count} columns "
+                       f"but found {len(fields)}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise FitError(f"{shown}:{number}: garbled line, not a number in '{text}'")
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{shown}:{number}: NaN or inf in '{text}'")
+    return values

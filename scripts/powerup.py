@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import math
 import os
 import sys
 import textwrap
@@ -13,7 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
-from fitio import FitError, data_lines, figure
+from fitio import FitError, data_lines, figure, numbers
 
 SETTLED_SPAN_S = 20e-3
 SETTLED_LIMIT_DB = 0.05
@@ -46,11 +45,13 @@ def read_setup(path):
         raise FitError(f"{path}:{number}: garbled line, not a number in '{text}'")
     if not (acquire > 0 and period > 0 and step_db > 0):
         raise FitError(f"{path}:{number}: acquire, period and step must be positive")
+
+    # take the period from the whole count, because ngspice echoes six digits
     periods = acquire / period
-    if abs(periods - round(periods)) > 1e-6:
+    if abs(periods - round(periods)) > 1e-5 * periods:
         raise FitError(f"{path}:{number}: acquire {acquire:g} s is not a whole number of "
                        f"carrier periods ({period:g} s)")
-    return acquire, period, step_db
+    return acquire, acquire / round(periods), step_db
 
 
 def read_waveform(path):
@@ -59,17 +60,7 @@ def read_waveform(path):
     if header[:1] != ["time"] or len(header) != 3:
         raise FitError(f"{path}:{lines[0][0]}: expected the header 'time v(out) cf', "
                        f"found '{lines[0][1]}'")
-    rows = []
-    for number, text, fields in lines[1:]:
-        if len(fields) != 3:
-            raise FitError(f"{path}:{number}: garbled line, expected 3 fields, found {len(fields)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}:{number}: garbled line, not a number in '{text}'")
-        if not all(math.isfinite(value) for value in row):
-            raise FitError(f"{path}:{number}: NaN or inf in '{text}'")
-        rows.append(row)
+    rows = [numbers(path, number, text, fields, 3) for number, text, fields in lines[1:]]
     if len(rows) < 2:
         raise FitError(f"{path}: fewer than two time points")
     data = np.array(rows)

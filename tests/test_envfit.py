@@ -2,19 +2,15 @@
 
 import math
 import re
-import subprocess
-import sys
 import time
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.linalg import expm
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "envfit.py"
+from scriptrun import FIGURE, figures, run_script
+
 NEPER_DB = 20 / math.log(10)
-FIGURE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?)$")
 SAMPLE = re.compile(r"^sample (\d+) .* error ([-+]\d+\.\d+) dB")
 
 STEP = 2e-6
@@ -27,21 +23,7 @@ VDD = 1.8
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        if "=" in line:
-            match = FIGURE.match(line)
-            assert match, f"not a figure line: {line!r}"
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_script("envfit.py", *arguments)
 
 
 def sample_errors(result):

@@ -1,41 +1,22 @@
 # Tests of scripts/logfit.py
 
 import math
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "logfit.py"
+from scriptrun import FIGURE, figures, run_script
+
 NEPER_DB = 20 / math.log(10)
 SLOPE = 0.15
 INTERCEPT = 0.55
-FIGURE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?)$")
 
 # quarter decades from 0.18 to 100 mV, the conformance bench's tones
 TONES = 10 ** (np.arange(-3, 9) / 4)
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        if "=" in line:
-            match = FIGURE.match(line)
-            assert match, f"not a figure line: {line!r}"
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_script("logfit.py", *arguments)
 
 
 def write_points(path, amplitudes, errors_db, order=None):

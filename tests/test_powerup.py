@@ -1,16 +1,10 @@
 # Tests of scripts/powerup.py
 
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "powerup.py"
-FIGURE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?(e-?\d+)?)$")
+from scriptrun import figures, run_script
+
 PERIOD = 1 / 1500
 ACQUIRE = 90 * PERIOD
 SLOPE = 0.0107
@@ -18,21 +12,7 @@ SETTLED = 0.26
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            match = FIGURE.match(line)
-            assert match, f"not a figure line: {line!r}"
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_script("powerup.py", *arguments)
 
 
 def write_run(folder, error_db, acquire=ACQUIRE, ripple=0.005):
@@ -76,13 +56,17 @@ def test_unsettled_run_fails(tmp_path):
 @pytest.mark.parametrize("setup, message", [
     ("", "file is empty"),
     ("0.06 x 1\n", "not a number"),
-    ("0.0601 0.000666666 1\n", "whole number"),
+    ("0.0601 0.000666667 1\n", "whole number"),
+    ("0.06 0.000666667 1\n", None),
     ("0.06 0.0006666666666666666\n", "expected one line"),
 ])
 def test_garbled_setup(tmp_path, setup, message):
     write_run(tmp_path, lambda time: 0 * time)
     (tmp_path / "powerup_setup.txt").write_text(setup)
     result = run("fit", tmp_path / "powerup.txt")
+    if message is None:
+        assert result.returncode == 0, result.stderr
+        return
     assert result.returncode == 1
     assert message in result.stderr
 
