@@ -186,6 +186,7 @@ def read_figures(path):
 
 def page(arguments):
     import matplotlib
+    import matplotlib.ticker
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -208,6 +209,8 @@ def page(arguments):
     for bound in BOUNDS_DB:
         axes.axhline(bound, color="grey", linewidth=0.6, linestyle=":")
     axes.set_yscale("symlog", linthresh=1)
+    axes.set_yticks([-20, -10, -2, -0.5, 0, 0.5, 2, 10, 20])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
     axes.set_xlabel("time after the supply ramp starts (ms)")
     axes.set_ylabel("OUT against settled (dB)")
     axes.set_title(f"Power-up at 1 mV, awake ({arguments.name})", fontsize=9)

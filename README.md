@@ -114,7 +114,7 @@ frames, and moves the held output away from the always-on output as it walks, mo
 collapses; a copy of the keeper on the N plate met it at tt and ff_hot but made the held frames alternate more, and
 was not kept (design notes, C_F inside the sleep).
 
-Records outside CI are in `doc/`: the crossed corners, the mismatch records, twelve frames at tt and ss_cold and the
+Records outside CI are in `doc/`: the power-up acquisition in `powerup.rst`, the crossed corners, the mismatch records, twelve frames at tt and ss_cold and the
 50-frame run in `corners.rst`, the carrier-phase sweep in `phase_sweep.rst` and carriers off the centre in
 `detuned.rst`. The crossed corners, the phase sweep and the detuned carriers were run on the design before the offset
 store was rebuilt and the seventh rectifier added, and have not been run again. A carrier of 1.45 or 1.55 kHz woke
@@ -167,6 +167,10 @@ start duty cycling at that phase too. N_WINDOW is round(f_clk / (2 f_c)), so a c
 value. N_SETTLE must cover the reference's start-up (about 1.6 us at ss_cold) and the followers' settling after wake
 (about 4 us at ss_cold).
 
+After power-up C_F holds no correction, and OUT is out of conformance until the offset loop has charged it, which
+takes up to 357 ms awake at ss_cold (238 ms at tt and 149 ms at ff_hot, to within 0.5 dB at 1 mV, `make powerup`).
+Keep enable high until then, because the loop runs only in the windows once duty cycling starts.
+
 ## Setting up and running
 
 The project needs the SKY130A PDK at `$PDK_ROOT`, ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic and netgen,
@@ -198,6 +202,7 @@ Records too long for CI are make targets. Each writes its page in `doc/` or its 
 | `make detuned` | wake and channel_steps at tt with 1.45 and 1.55 kHz carriers | `doc/detuned.rst` |
 | `make crossings` | each block's shortest bench at the crossed corners of supply, temperature and passives | `build/crossings`, recorded in `doc/corners.rst` |
 | `make frames` | the frames bench, twelve duty-cycled frames at 1 mV, at tt and ss_cold, and at ff_hot with two mismatch samples | `build/frames`, recorded in `doc/corners.rst` |
+| `make powerup` | the awake channel from a cold supply at 1 mV at the three corners, until OUT is within 0.5 dB of its settled value | `doc/powerup.rst`, `doc/powerup.png` |
 | `make frames50` | the frames bench over 50 frames at ff_hot with two mismatch samples (review finding M1) | `build/frames50`, recorded in `doc/corners.rst` |
 | `make stage-op` | every stage's common mode and tail V_DS at the three corners | `doc/stage_op.rst` |
 | `make layout`, `make layout-png` | the drawn core, and its picture | `build/layout`, `doc/la_core_layout.png` |

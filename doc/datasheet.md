@@ -59,6 +59,10 @@ When enable first falls it stays connected until enable rises again, then counts
 (the handover), or it holds and sleeps after N_HANDOVER clocks (1024) without a rise. The held nodes therefore start
 duty cycling at the same ripple phase as every later window.
 
+After power-up C_F holds no correction, and OUT is out of conformance until the offset loop has charged it, which
+takes up to 357 ms awake at ss_cold (238 ms at tt and 149 ms at ff_hot, to within 0.5 dB at 1 mV, `doc/powerup.rst`).
+Keep enable high until then, because the loop runs only in the windows once duty cycling starts.
+
 The wake-up is shown below, from the wake bench at typical: OUT 40 us after enable, after 600 us asleep, against the
 always-on twin at 10 mV.
 
@@ -222,6 +226,7 @@ These are make targets. Their pages are in `doc/`, with the run that made them.
 | carriers 1.45 and 1.55 kHz | transistors | wake 0.80 and 0.90 dB, over the 0.5 dB limit; main_corners 0.20 and 0.25 dB | `doc/detuned.rst` |
 | crossed corners of supply, temperature and passives | transistors | every row met; low_edge (stretch) missed | `doc/corners.rst` |
 | ten mismatch samples at ss_cold and ff_hot | transistors | conformance within 2 dB | `doc/corners.rst` |
+| power-up at 1 mV, awake, three corners | transistors | within 2 dB from 147 to 352 ms and within 0.5 dB from 149 to 357 ms after the supply ramp | `doc/powerup.rst` |
 | 50 frames at 1 mV at ff_hot, with mismatch | transistors | missed: C_F walks about 0.75 mV a frame (commit af3ffb6) | `doc/corners.rst` |
 
 ## What is not met
