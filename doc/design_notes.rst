@@ -259,6 +259,14 @@ Most of the time goes to the sequencer benches, whose steps d_cosim holds under 
 The CI run of d71fc2e, with the wake bench's 45 minutes, took 2058 s, of which the
 logamp configuration's rows took 1878 s. CI is over its 25 minutes, and the item is listed.
 
+A CI-style run of 19ce230 on 2026-12-24 on the same 8-core machine took 4188 s (29153 s user
+and 139 s system) and failed: the wake bench took 43 minutes at tt and ss_cold, with the same
+16000 points as before, and did not finish within its 45 minutes at ff_hot. Every deck ran
+slower than on the earlier runs (conformance 390 s a sample, channel_am 895 s), and a short
+deck alone ran 18 % slower than on the same machine two hours before, so the machine itself
+had slowed under load. The wake bench now has 90 minutes, which leaves room for a run twice as
+slow as the earlier ones.
+
 Sense offset
 ~~~~~~~~~~~~
 
