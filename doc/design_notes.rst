@@ -264,8 +264,11 @@ and 139 s system) and failed: the wake bench took 43 minutes at tt and ss_cold, 
 16000 points as before, and did not finish within its 45 minutes at ff_hot. Every deck ran
 slower than on the earlier runs (conformance 390 s a sample, channel_am 895 s), and a short
 deck alone ran 18 % slower than on the same machine two hours before, so the machine itself
-had slowed under load. The wake bench now has 90 minutes, which leaves room for a run twice as
-slow as the earlier ones.
+had slowed under load. A second run, of 829b431 with the wake bench at 90 minutes, took 5044 s
+(34928 s user and 158 s system): the wake bench then finished at every corner, but channel_steps
+ran past signoff's default 30 minutes at tt and ss_cold. The logamp configuration now sets
+patience = 2, which doubles every bench's time-out (the wake bench's 45 minutes to 90). That
+configuration has not yet had a whole CI run.
 
 Sense offset
 ~~~~~~~~~~~~
