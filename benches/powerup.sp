@@ -4,7 +4,7 @@
 
 .param amplitude=1m carrier_hz=1500 acquire=450m step_db=1 max_step=5u
 .csparam acquire={acquire}
-.csparam carrier_period={1/carrier_hz}
+.csparam carrier_hz={carrier_hz}
 .csparam step_db={step_db}
 
 * supply ramped from 0 V in 10 us; controls low, as the sequencer leaves them after reset
@@ -33,7 +33,7 @@ let points = length(time)
 print points
 
 * write OUT and C_F for the acquisition fit
-echo "$&acquire $&carrier_period $&step_db" > powerup_setup.txt
+echo "$&acquire $&carrier_hz $&step_db" > powerup_setup.txt
 let cf = v(xdut.x3.x6_cfp) - v(xdut.x3.x6_cfn)
 set wr_singlescale
 set wr_vecnames

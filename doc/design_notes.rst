@@ -639,3 +639,12 @@ sections settle within 0.05 mV by the end of the shorter awake start at ss_cold,
 wake bench now prints the twin's period mean at the first wake against its final value
 (twin_first_mv), which the project row wake_settled_start holds within 0.5 mV, so that a
 slower filter or a shorter start shows.
+
+Power-up record
+~~~~~~~~~~~~~~~
+
+The first ``make powerup`` ran its three corners to the end, and every fit then refused the
+run. The deck echoed the carrier period, which ngspice prints to six digits, so 0.45 s came to
+674.9997 periods and failed the whole-period check. The fit first allowed for the rounding.
+The deck now echoes the carrier frequency, which is exact, and the fit takes the period from
+it. The simulation is the same either way, and the rerun gave the same figures.

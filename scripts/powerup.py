@@ -5,7 +5,6 @@ import argparse
 import csv
 import os
 import sys
-import textwrap
 
 # Keep BLAS on one thread: signoff runs several benches at once.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -37,21 +36,16 @@ Any input problem ends the script with a non-zero exit and a one-line message on
 def read_setup(path):
     lines = data_lines(path)
     if len(lines) != 1 or len(lines[0][2]) != 3:
-        raise FitError(f"{path}: expected one line 'acquire_s carrier_period_s step_db'")
+        raise FitError(f"{path}: expected one line 'acquire_s carrier_hz step_db'")
     number, text, fields = lines[0]
-    try:
-        acquire, period, step_db = (float(field) for field in fields)
-    except ValueError:
-        raise FitError(f"{path}:{number}: garbled line, not a number in '{text}'")
-    if not (acquire > 0 and period > 0 and step_db > 0):
-        raise FitError(f"{path}:{number}: acquire, period and step must be positive")
-
-    # take the period from the whole count, because ngspice echoes six digits
-    periods = acquire / period
-    if abs(periods - round(periods)) > 1e-5 * periods:
+    acquire, carrier_hz, step_db = numbers(path, number, text, fields, 3)
+    if not (acquire > 0 and carrier_hz > 0 and step_db > 0):
+        raise FitError(f"{path}:{number}: acquire, carrier and step must be positive")
+    periods = acquire * carrier_hz
+    if abs(periods - round(periods)) > 1e-6 * periods:
         raise FitError(f"{path}:{number}: acquire {acquire:g} s is not a whole number of "
-                       f"carrier periods ({period:g} s)")
-    return acquire, acquire / round(periods), step_db
+                       f"carrier periods at {carrier_hz:g} Hz")
+    return acquire, 1 / carrier_hz, step_db
 
 
 def read_waveform(path):

@@ -24,7 +24,7 @@ def write_run(folder, error_db, acquire=ACQUIRE, ripple=0.005):
     lines = [" time              v(out)            cf"]
     lines += [f" {t:.10e} {o:.10e} {c:.10e}" for t, o, c in zip(time, out, cf)]
     (folder / "powerup.txt").write_text("\n".join(lines) + "\n")
-    (folder / "powerup_setup.txt").write_text(f"{acquire!r} {PERIOD!r} 1\n")
+    (folder / "powerup_setup.txt").write_text(f"{acquire!r} 1500 1\n")
     return folder / "powerup.txt"
 
 
@@ -56,17 +56,14 @@ def test_unsettled_run_fails(tmp_path):
 @pytest.mark.parametrize("setup, message", [
     ("", "file is empty"),
     ("0.06 x 1\n", "not a number"),
-    ("0.0601 0.000666667 1\n", "whole number"),
-    ("0.06 0.000666667 1\n", None),
-    ("0.06 0.0006666666666666666\n", "expected one line"),
+    ("0.0601 1500 1\n", "whole number"),
+    ("0.06 1500\n", "expected one line"),
+    ("0.06 -1500 1\n", "must be positive"),
 ])
 def test_garbled_setup(tmp_path, setup, message):
     write_run(tmp_path, lambda time: 0 * time)
     (tmp_path / "powerup_setup.txt").write_text(setup)
     result = run("fit", tmp_path / "powerup.txt")
-    if message is None:
-        assert result.returncode == 0, result.stderr
-        return
     assert result.returncode == 1
     assert message in result.stderr
 
@@ -84,7 +81,7 @@ def test_garbled_waveform(tmp_path, replace, message):
 
 
 def test_missing_waveform(tmp_path):
-    (tmp_path / "powerup_setup.txt").write_text(f"{ACQUIRE!r} {PERIOD!r} 1\n")
+    (tmp_path / "powerup_setup.txt").write_text(f"{ACQUIRE!r} 1500 1\n")
     result = run("fit", tmp_path / "powerup.txt")
     assert result.returncode == 1
     assert "no such file" in result.stderr

@@ -168,7 +168,7 @@ value. N_SETTLE must cover the reference's start-up (about 1.6 us at ss_cold) an
 (about 4 us at ss_cold).
 
 After power-up C_F holds no correction, and OUT is out of conformance until the offset loop has charged it, which
-takes up to 357 ms awake at ss_cold (238 ms at tt and 149 ms at ff_hot, to within 0.5 dB at 1 mV, `make powerup`).
+takes up to 357 ms awake at ss_cold (238 ms at tt and 149 ms at ff_hot, to within 0.5 dB at 1 mV, `make powerup` on commit e30afb9).
 Keep enable high until then, because the loop runs only in the windows once duty cycling starts.
 
 ## Setting up and running

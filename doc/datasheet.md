@@ -60,7 +60,7 @@ When enable first falls it stays connected until enable rises again, then counts
 duty cycling at the same ripple phase as every later window.
 
 After power-up C_F holds no correction, and OUT is out of conformance until the offset loop has charged it, which
-takes up to 357 ms awake at ss_cold (238 ms at tt and 149 ms at ff_hot, to within 0.5 dB at 1 mV, `doc/powerup.rst`).
+takes up to 357 ms awake at ss_cold (238 ms at tt and 149 ms at ff_hot, to within 0.5 dB at 1 mV, `make powerup` on commit e30afb9, `doc/powerup.rst`).
 Keep enable high until then, because the loop runs only in the windows once duty cycling starts.
 
 The wake-up is shown below, from the wake bench at typical: OUT 40 us after enable, after 600 us asleep, against the
